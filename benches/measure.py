@@ -1,0 +1,425 @@
+# ============================================================================
+# measure.py                     bench figures from the decks' data files
+# ============================================================================
+"""Reads the tables that a deck wrote with wrdata and prints 'name = number'."""
+
+import os
+import sys
+
+import numpy as np
+
+ELECTRON = 1.602176634e-19
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Data files
+# ----------------------------------------------------------------------------
+
+def read_table(path, columns):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                if number == 1:
+                    continue
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}")
+            if len(values) != columns:
+                raise MeasureError(f"{path}:{number}: {len(values)} columns, {columns} expected")
+            rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: no data")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return table.T
+
+
+def run_folder():
+    return os.environ.get("SIGNOFF_DIR", ".")
+
+
+# ----------------------------------------------------------------------------
+# Waveform helpers
+# ----------------------------------------------------------------------------
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times where value crosses level in one direction."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def value_at(time, value, when):
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"time {when:.3e} s lies outside the record")
+    return float(np.interp(when, time, value))
+
+
+def find_pulses(time, current, threshold=1e-11):
+    """Charge pulses as (start, end, electrons), from the source current."""
+    starts = crossings(time, current, threshold, rising=True)
+    ends = crossings(time, current, threshold, rising=False)
+    pulses = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size == 0:
+            raise MeasureError(f"pulse at {start:.3e} s never ends")
+        end = later[0]
+        inside = (time >= start) & (time <= end)
+        span_t = np.concatenate(([start], time[inside], [end]))
+        span_i = np.interp(span_t, time, current)
+        charge = np.trapezoid(span_i, span_t) / ELECTRON
+        pulses.append((float(start), float(end), float(charge)))
+    if not pulses:
+        raise MeasureError("no charge pulse in the record")
+    return pulses
+
+
+def baseline_before(time, value, start, span=100e-9, guard=5e-9):
+    window = (time >= start - span - guard) & (time <= start - guard)
+    if np.count_nonzero(window) < 2:
+        return value_at(time, value, start - guard)
+    return float(np.mean(value[window]))
+
+
+def window_end(pulses, index, time):
+    if index + 1 < len(pulses):
+        return pulses[index + 1][0]
+    return time[-1]
+
+
+def pulse_response(time, out, pulses, index):
+    """Baseline, peak height, peak time and the window of one pulse."""
+    start = pulses[index][0]
+    stop = window_end(pulses, index, time)
+    base = baseline_before(time, out, start)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"pulse at {start:.3e} s has no samples after it")
+    peak_index = np.argmax(out[inside])
+    peak = float(out[inside][peak_index])
+    peak_time = float(time[inside][peak_index])
+    return base, peak - base, peak_time, stop
+
+
+def nearest_pulse(pulses, electrons, tolerance=0.1):
+    charges = np.array([pulse[2] for pulse in pulses])
+    index = int(np.argmin(np.abs(charges - electrons)))
+    if abs(charges[index] - electrons) > tolerance * electrons:
+        raise MeasureError(f"no pulse of {electrons:g} electrons (nearest {charges[index]:.0f})")
+    return index
+
+
+# ----------------------------------------------------------------------------
+# Pulse figures
+# ----------------------------------------------------------------------------
+
+def gain_mv_per_ke(time, out, pulses):
+    index = nearest_pulse(pulses, 1000)
+    _, height, _, _ = pulse_response(time, out, pulses, index)
+    return height * 1e3 / (pulses[index][2] / 1000)
+
+
+def peaking_ns(time, out, pulses):
+    index = nearest_pulse(pulses, 2800)
+    _, _, peak_time, _ = pulse_response(time, out, pulses, index)
+    return (peak_time - pulses[index][0]) * 1e9
+
+
+def return_us(time, out, pulses, band=5e-3):
+    index = nearest_pulse(pulses, 10000)
+    start = pulses[index][0]
+    base, _, peak_time, stop = pulse_response(time, out, pulses, index)
+    inside = (time >= peak_time) & (time <= stop)
+    outside = np.abs(out[inside] - base) > band
+    if outside[-1]:
+        raise MeasureError("csa_out is still outside the band at the end of the window")
+    last = np.nonzero(outside)[0][-1]
+    t0, t1 = time[inside][last], time[inside][last + 1]
+    v0, v1 = out[inside][last] - base, out[inside][last + 1] - base
+    level = band if v0 > 0 else -band
+    settle = t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+    return (settle - start) * 1e6
+
+
+def linearity_pct(time, out, pulses, points=(1000, 2000, 4000, 6000, 8000, 10000)):
+    charges, heights = [], []
+    for electrons in points:
+        index = nearest_pulse(pulses, electrons)
+        _, height, _, _ = pulse_response(time, out, pulses, index)
+        charges.append(pulses[index][2])
+        heights.append(height)
+    charges, heights = np.array(charges), np.array(heights)
+    slope, offset = np.polyfit(charges, heights, 1)
+    line = slope * charges + offset
+    return float(np.max(np.abs(heights - line) / np.abs(line)) * 100)
+
+
+def decay_ns(time, out, pulses, index):
+    """1/e decay time from the peak towards the pre-pulse baseline."""
+    base, height, peak_time, stop = pulse_response(time, out, pulses, index)
+    if height <= 0:
+        raise MeasureError("pulse gives no positive step")
+    after = (time >= peak_time) & (time <= stop)
+    falls = crossings(time[after], out[after] - base, height / np.e, rising=False)
+    if falls.size == 0:
+        raise MeasureError("csa_out never decays to 1/e of its peak")
+    return (falls[0] - peak_time) * 1e9
+
+
+def small_pulse_decays(time, out, pulses, limit=500):
+    return [decay_ns(time, out, pulses, index)
+            for index, pulse in enumerate(pulses) if pulse[2] < limit]
+
+
+def pulse_figures(folder):
+    figures = []
+    time, out, current = read_table(os.path.join(folder, "pulse_leak.data"), 3)
+    pulses = find_pulses(time, current)
+    figures.append(("gain_mv_per_ke", gain_mv_per_ke(time, out, pulses)))
+    figures.append(("peaking_ns", peaking_ns(time, out, pulses)))
+    figures.append(("return_us", return_us(time, out, pulses)))
+    figures.append(("linearity_pct", linearity_pct(time, out, pulses)))
+    decays = small_pulse_decays(time, out, pulses)
+    time, out, current = read_table(os.path.join(folder, "pulse_noleak.data"), 3)
+    decays += small_pulse_decays(time, out, find_pulses(time, current))
+    if len(decays) != 4:
+        raise MeasureError(f"{len(decays)} small pulses, 4 expected (30 and 300 e at two leakages)")
+    figures += [("tau_f_ns", value) for value in decays]
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Noise and loop figures
+# ----------------------------------------------------------------------------
+
+def integrated_rms(frequency, density, low=1e3, high=1e9):
+    if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
+        raise MeasureError(f"noise sweep {frequency[0]:.3g} to {frequency[-1]:.3g} Hz "
+                           f"does not cover {low:g} to {high:g} Hz")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("noise frequencies are not increasing")
+    band = (frequency >= low * 0.999) & (frequency <= high * 1.001)
+    return float(np.sqrt(np.trapezoid(density[band] ** 2, frequency[band])))
+
+
+def noise_figures(folder):
+    frequency, density = read_table(os.path.join(folder, "noise.data"), 2)
+    time, out, current = read_table(os.path.join(folder, "noise_gain.data"), 3)
+    pulses = find_pulses(time, current)
+    index = nearest_pulse(pulses, 1000)
+    _, height, _, _ = pulse_response(time, out, pulses, index)
+    volts_per_electron = height / pulses[index][2]
+    return [("noise_e", integrated_rms(frequency, density) / volts_per_electron)]
+
+
+def tian_loop_gain(a, b, c, d):
+    """Return ratio from the two injections of a Tian probe."""
+    voltage_gain = -b / (b - 1)
+    current_gain = (1 - c) / c
+    return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+
+
+def phase_margin_deg(frequency, gain):
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+    if np.real(gain[0]) <= 0:
+        raise MeasureError("loop gain is not positive at the lowest frequency (positive feedback)")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls to one")
+    k = below[0]
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    ratio = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+    crossing_phase = phase[k - 1] + ratio * (phase[k] - phase[k - 1])
+    return float(180 + crossing_phase)
+
+
+def loop_figures(folder):
+    table = read_table(os.path.join(folder, "loop.data"), 9)
+    frequency = table[0]
+    a, b, c, d = (table[1 + 2 * n] + 1j * table[2 + 2 * n] for n in range(4))
+    return [("phase_margin_deg", phase_margin_deg(frequency, tian_loop_gain(a, b, c, d)))]
+
+
+# ----------------------------------------------------------------------------
+# Whole-channel figures
+# ----------------------------------------------------------------------------
+
+CHANNEL_COLUMNS = ("time", "vdd", "idd", "clk", "rst_n", "done", "hit", "csa_out", "iq", "vth")
+
+
+def channel_table(path):
+    return dict(zip(CHANNEL_COLUMNS, read_table(path, len(CHANNEL_COLUMNS))))
+
+
+def logic_edges(time, signal, supply, rising=True):
+    return crossings(time, signal, 0.5 * np.max(supply), rising)
+
+
+def first_after(times, moment, what):
+    later = times[times > moment]
+    if later.size == 0:
+        raise MeasureError(f"no {what} after {moment:.3e} s")
+    return float(later[0])
+
+
+def calibration_cycles(data):
+    time, vdd = data["time"], data["vdd"]
+    release = first_after(logic_edges(time, data["rst_n"], vdd), 0, "rst_n release")
+    done = first_after(logic_edges(time, data["done"], vdd), release, "done")
+    clock = logic_edges(time, data["clk"], vdd)
+    return int(np.count_nonzero((clock > release) & (clock <= done)))
+
+
+def step_time(data):
+    vth = data["vth"]
+    level = vth[0] + 0.5 * (np.max(vth) - vth[0])
+    return first_after(crossings(data["time"], vth, level), 0, "threshold step")
+
+
+def startup_us(data, band=1e-3):
+    time, out, vdd = data["time"], data["csa_out"], data["vdd"]
+    ready = first_after(crossings(time, vdd, 0.9 * np.max(vdd)), 0, "supply at 90%")
+    step = step_time(data)
+    settled = value_at(time, out, step - 10e-9)
+    span = (time >= ready) & (time <= step - 10e-9)
+    away = np.nonzero(np.abs(out[span] - settled) > band)[0]
+    if away.size == 0:
+        return 0.0
+    return (time[span][away[-1]] - ready) * 1e6
+
+
+def hit_counts(data, count_window=2e-6, idle_window=5e-6):
+    time, vdd = data["time"], data["vdd"]
+    start = find_pulses(time, data["iq"])[-1][0]
+    if time[-1] < start + count_window + idle_window:
+        raise MeasureError("record ends before the idle window does")
+    edges = logic_edges(time, data["hit"], vdd)
+    hits = np.count_nonzero((edges >= start) & (edges < start + count_window))
+    idle = np.count_nonzero((edges >= start + count_window)
+                            & (edges < start + count_window + idle_window))
+    return int(hits), int(idle), start + count_window
+
+
+def mean_power_uw(data, begin, end):
+    time = data["time"]
+    window = (time >= begin) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("no samples in the power window")
+    power = data["vdd"][window] * data["idd"][window]
+    return float(np.trapezoid(power, time[window]) / (time[window][-1] - time[window][0]) * 1e6)
+
+
+def channel_figures(folder):
+    data = channel_table(os.path.join(folder, "channel.data"))
+    hits, idle, idle_start = hit_counts(data)
+    return [("hits", hits), ("idle_hits", idle),
+            ("cal_cycles", calibration_cycles(data)),
+            ("power_uw", mean_power_uw(data, idle_start, idle_start + 5e-6)),
+            ("startup_us", startup_us(data))]
+
+
+# ----------------------------------------------------------------------------
+# Calibration figures
+# ----------------------------------------------------------------------------
+
+TRIM_COLUMNS = ("trim4", "trim3", "trim2", "trim1", "trim0")
+
+
+def ramp_toggles(time, vth, hit, supply, begin):
+    """VTH levels where hit toggles on the rising and the falling ramp after begin."""
+    slope = np.gradient(vth, time)
+    level = 0.5 * np.max(supply)
+    falls = crossings(time, hit, level, rising=False)
+    rises = crossings(time, hit, level, rising=True)
+    up = [t for t in falls if t > begin and np.interp(t, time, slope) > 0]
+    down = [t for t in rises if t > begin and np.interp(t, time, slope) < 0]
+    if not up or not down:
+        raise MeasureError("hit did not toggle on both VTH ramps")
+    return float(np.interp(up[0], time, vth)), float(np.interp(down[0], time, vth))
+
+
+def ramp_start(time, vth):
+    slope = np.abs(np.gradient(vth, time))
+    moving = np.nonzero(slope > 0.1 * np.max(slope))[0]
+    if moving.size == 0:
+        raise MeasureError("VTH never ramps")
+    return float(time[moving[0]]) - 1e-9
+
+
+def trim_code(data):
+    level = 0.5 * np.max(data["vdd"])
+    code = 0
+    for name in TRIM_COLUMNS:
+        code = 2 * code + int(data[name][-1] > level)
+    return code
+
+
+def calibration_figures(folder):
+    columns = ("time", "vdd", "hit", "vth", "done", "csa_out", "iq") + TRIM_COLUMNS
+    data = dict(zip(columns, read_table(os.path.join(folder, "calibration.data"), len(columns))))
+    time = data["time"]
+    pulses = find_pulses(time, data["iq"])
+    index = nearest_pulse(pulses, 1000)
+    _, height, _, _ = pulse_response(time, data["csa_out"], pulses, index)
+    volts_per_electron = height / pulses[index][2]
+    done = first_after(logic_edges(time, data["done"], data["vdd"]), 0, "done")
+    begin = max(done, pulses[index][1])
+    rising, falling = ramp_toggles(time, data["vth"], data["hit"], data["vdd"], begin)
+    offset = 0.5 * (rising + falling) / volts_per_electron
+
+    pre = ("time", "vdd", "hit", "vth")
+    before = dict(zip(pre, read_table(os.path.join(folder, "calibration_pre.data"), len(pre))))
+    begin = ramp_start(before["time"], before["vth"])
+    rising, falling = ramp_toggles(before["time"], before["vth"], before["hit"], before["vdd"], begin)
+    offset_pre = 0.5 * (rising + falling) / volts_per_electron
+    return [("offset_e", offset), ("offset_pre_e", offset_pre), ("trim_code", trim_code(data))]
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+BENCHES = {
+    "pulse": pulse_figures,
+    "noise": noise_figures,
+    "loop": loop_figures,
+    "channel": channel_figures,
+    "calibration": calibration_figures,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](run_folder())
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,318 @@
+# ============================================================================
+# test_measure.py                 known answers for the bench figures
+# ============================================================================
+
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+ELECTRON = measure.ELECTRON
+
+
+# ----------------------------------------------------------------------------
+# Synthetic records
+# ----------------------------------------------------------------------------
+
+def trapezoid_current(time, start, electrons, width=10e-9, edge=1e-9):
+    level = electrons * ELECTRON / (width - edge)
+    shape = np.interp(time, [start, start + edge, start + width - edge, start + width],
+                      [0, level, level, 0], left=0, right=0)
+    return shape
+
+
+def csa_record(charges, gain=20e-3 / 1000, tau=120e-9, rise=20e-9, spacing=3e-6,
+               first=1e-6, baseline=0.45, compress=0.0, step=1e-9):
+    """CR-RC-like response: peak height gain*Q*(1 - compress*Q/1e4)."""
+    time = np.arange(0, first + spacing * len(charges), step)
+    out = np.full_like(time, baseline)
+    current = np.zeros_like(time)
+    for n, electrons in enumerate(charges):
+        start = first + n * spacing
+        current += trapezoid_current(time, start, electrons)
+        height = gain * electrons * (1 - compress * electrons / 1e4)
+        after = np.clip(time - start, 0, None)
+        rising = 1 - np.exp(-after / rise)
+        shape = np.where(time < start, 0, np.minimum(rising, 1) * np.exp(-after / tau))
+        out += height * shape / np.max(shape)
+    return time, out, current
+
+
+def write(path, columns):
+    header = " ".join(f"col{n}" for n in range(len(columns)))
+    np.savetxt(path, np.column_stack(columns), header=header, comments="")
+
+
+# ----------------------------------------------------------------------------
+# Pulse bench
+# ----------------------------------------------------------------------------
+
+LEAK_CHARGES = [30, 300, 1000, 2000, 2800, 4000, 6000, 8000, 10000]
+
+
+def test_pulses_found_with_their_charge():
+    time, _, current = csa_record([1000, 2800])
+    pulses = measure.find_pulses(time, current)
+    assert len(pulses) == 2
+    assert pulses[0][2] == pytest.approx(1000, rel=2e-3)
+    assert pulses[1][2] == pytest.approx(2800, rel=2e-3)
+    assert pulses[1][0] == pytest.approx(4e-6, abs=2e-9)
+
+
+def test_gain_and_peaking_known_answer():
+    time, out, current = csa_record(LEAK_CHARGES, gain=20e-3 / 1000)
+    pulses = measure.find_pulses(time, current)
+    assert measure.gain_mv_per_ke(time, out, pulses) == pytest.approx(20, rel=0.01)
+    # peak of (1 - exp(-t/20n)) exp(-t/120n) lies at 20n ln(7)
+    assert measure.peaking_ns(time, out, pulses) == pytest.approx(20 * np.log(7), abs=1.5)
+
+
+def test_decay_time_known_answer():
+    time, out, current = csa_record([30, 300], tau=150e-9, rise=2e-9)
+    pulses = measure.find_pulses(time, current)
+    decays = measure.small_pulse_decays(time, out, pulses)
+    assert len(decays) == 2
+    assert decays[0] == pytest.approx(150, rel=0.03)
+
+
+def test_decay_refuses_a_negative_step():
+    time, out, current = csa_record([300])
+    out = 2 * 0.45 - out
+    with pytest.raises(measure.MeasureError):
+        measure.decay_ns(time, out, measure.find_pulses(time, current), 0)
+
+
+def test_linearity_known_answer():
+    time, out, current = csa_record(LEAK_CHARGES, compress=0.0)
+    pulses = measure.find_pulses(time, current)
+    assert measure.linearity_pct(time, out, pulses) < 0.2
+    compress = 0.05
+    time, out, current = csa_record(LEAK_CHARGES, compress=compress)
+    pulses = measure.find_pulses(time, current)
+    charges = np.array([1000, 2000, 4000, 6000, 8000, 10000.0])
+    heights = charges * (1 - compress * charges / 1e4)
+    design = np.column_stack([charges, np.ones_like(charges)])
+    line = design @ np.linalg.lstsq(design, heights, rcond=None)[0]
+    expected = np.max(np.abs(heights / line - 1)) * 100
+    assert measure.linearity_pct(time, out, pulses) == pytest.approx(expected, rel=0.02)
+
+
+def test_return_time_known_answer():
+    # 10,000 e at 20 mV/ke is 200 mV; it decays to 5 mV at tau ln(40)
+    time, out, current = csa_record([10000], tau=200e-9, rise=2e-9)
+    pulses = measure.find_pulses(time, current)
+    after = np.linspace(0, 100e-9, 100001)
+    shape_peak = np.max((1 - np.exp(-after / 2e-9)) * np.exp(-after / 200e-9))
+    expected = 200e-9 * np.log(200 / 5 / shape_peak) * 1e6
+    assert measure.return_us(time, out, pulses) == pytest.approx(expected, abs=0.01)
+
+
+def test_return_fails_when_never_back():
+    time, out, current = csa_record([10000], tau=50e-6, rise=2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.return_us(time, out, measure.find_pulses(time, current))
+
+
+def test_pulse_bench_prints_four_decays(tmp_path):
+    time, out, current = csa_record(LEAK_CHARGES)
+    write(tmp_path / "pulse_leak.data", [time, out, current])
+    time, out, current = csa_record([30, 300])
+    write(tmp_path / "pulse_noleak.data", [time, out, current])
+    names = [name for name, _ in measure.pulse_figures(str(tmp_path))]
+    assert names.count("tau_f_ns") == 4
+    assert names[:4] == ["gain_mv_per_ke", "peaking_ns", "return_us", "linearity_pct"]
+
+
+# ----------------------------------------------------------------------------
+# Noise and loop
+# ----------------------------------------------------------------------------
+
+def test_white_noise_integral():
+    frequency = np.logspace(3, 9, 601)
+    density = np.full_like(frequency, 10e-9)
+    expected = 10e-9 * np.sqrt(1e9 - 1e3)
+    assert measure.integrated_rms(frequency, density) == pytest.approx(expected, rel=1e-3)
+
+
+def test_noise_sweep_must_cover_band():
+    frequency = np.logspace(4, 9, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_rms(frequency, np.ones_like(frequency))
+
+
+def test_noise_in_electrons(tmp_path):
+    frequency = np.logspace(3, 9, 601)
+    write(tmp_path / "noise.data", [frequency, np.full_like(frequency, 10e-9)])
+    time, out, current = csa_record([1000], gain=20e-3 / 1000)
+    write(tmp_path / "noise_gain.data", [time, out, current])
+    (name, value), = measure.noise_figures(str(tmp_path))
+    expected = 10e-9 * np.sqrt(1e9 - 1e3) / (20e-3 / 1000)
+    assert name == "noise_e"
+    assert value == pytest.approx(expected, rel=0.01)
+
+
+def tian_injections(frequency, gm, poles):
+    """Probe currents and voltages of a transconductor loop, by nodal analysis."""
+    a, b, c, d = [], [], [], []
+    for f in frequency:
+        s = 2j * np.pi * f
+        admittance_x = 1e-6 + s * 1e-13
+        admittance_y = 2e-6 + s * 3e-13
+        transconductance = gm / np.prod([1 + s / (2 * np.pi * p) for p in poles])
+        matrix = np.array([[-admittance_x, -transconductance, -1],
+                           [0, -admittance_y, 1],
+                           [1, -1, 0]], dtype=complex)
+        for vac, iac, store in ((1, 0, (a, b)), (0, 1, (c, d))):
+            vx, _, current = np.linalg.solve(matrix, np.array([-iac, 0, vac], dtype=complex))
+            store[0].append(current)
+            store[1].append(vx)
+    return [np.array(column) for column in (a, b, c, d)]
+
+
+def test_tian_gives_the_return_ratio():
+    frequency = np.logspace(2, 10, 81)
+    a, b, c, d = tian_injections(frequency, 1e-4, [])
+    expected = 1e-4 / (3e-6 + 2j * np.pi * frequency * 4e-13)
+    assert np.allclose(measure.tian_loop_gain(a, b, c, d), expected, rtol=1e-6)
+
+
+def test_phase_margin_one_and_two_poles():
+    frequency = np.logspace(2, 11, 2001)
+    a, b, c, d = tian_injections(frequency, 1e-4, [])
+    gain = measure.tian_loop_gain(a, b, c, d)
+    # one pole at G/C = 1.19 MHz, crossing near 39.8 MHz
+    pole = 3e-6 / (2 * np.pi * 4e-13)
+    crossing = np.sqrt((1e-4 / (2 * np.pi * 4e-13)) ** 2 - pole ** 2)
+    expected = 180 - np.degrees(np.arctan(crossing / pole))
+    assert measure.phase_margin_deg(frequency, gain) == pytest.approx(expected, abs=0.2)
+    # a second pole at the unity crossing of the first takes about 52 degrees more
+    crossing = 1e-4 / (2 * np.pi * 4e-13)
+    a, b, c, d = tian_injections(frequency, 1e-4, [crossing])
+    gain = measure.tian_loop_gain(a, b, c, d)
+    margin = measure.phase_margin_deg(frequency, gain)
+    unity = np.abs(gain)
+    expected = 180 + np.degrees(np.angle(gain[np.argmin(np.abs(unity - 1))]))
+    assert margin == pytest.approx(expected, abs=1)
+    assert 45 < margin < 60
+
+
+def test_positive_feedback_refused():
+    frequency = np.logspace(2, 11, 200)
+    a, b, c, d = tian_injections(frequency, -1e-4, [])
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin_deg(frequency, measure.tian_loop_gain(a, b, c, d))
+
+
+# ----------------------------------------------------------------------------
+# Whole channel
+# ----------------------------------------------------------------------------
+
+def channel_record(hit_edges, done_at=6.05e-6, pulse_at=10e-6, idd=5e-6):
+    time = np.arange(0, 17.5e-6, 1e-9)
+    vdd = np.interp(time, [0, 1e-6], [0, 1.8])
+    clock = np.where((time % 100e-9) < 50e-9, 0.0, 1.8)
+    rst_n = np.where(time < 3.02e-6, 0.0, 1.8)
+    done = np.where(time < done_at, 0.0, 1.8)
+    hit = np.zeros_like(time)
+    for rise, fall in hit_edges:
+        hit[(time >= rise) & (time < fall)] = 1.8
+    current = trapezoid_current(time, pulse_at, 2800)
+    out = 0.45 + 0.02 * np.exp(-np.clip(time - 2e-6, 0, None) / 0.3e-6)
+    vth = np.where(time < 8e-6, 0.0, 0.028)
+    supply = np.full_like(time, idd)
+    return dict(zip(measure.CHANNEL_COLUMNS,
+                    (time, vdd, supply, clock, rst_n, done, hit, out, current, vth)))
+
+
+def test_channel_counts_and_cycles():
+    data = channel_record([(10.05e-6, 10.2e-6)])
+    assert measure.hit_counts(data)[:2] == (1, 0)
+    # rising edges at 3.05, 3.15, ... 6.05 us after release at 3.02 us: 31 edges
+    assert measure.calibration_cycles(data) == 31
+    data = channel_record([(10.05e-6, 10.2e-6), (10.3e-6, 10.4e-6), (13e-6, 13.1e-6)])
+    assert measure.hit_counts(data)[:2] == (2, 1)
+
+
+def test_channel_power_and_startup():
+    data = channel_record([(10.05e-6, 10.2e-6)], idd=5e-6)
+    assert measure.mean_power_uw(data, 12e-6, 17e-6) == pytest.approx(9.0, rel=1e-3)
+    # 20 mV decaying with 0.3 us from 2 us falls under 1 mV at 2 + 0.3 ln 20 us
+    expected = 2 + 0.3 * np.log(20) - 0.9
+    assert measure.startup_us(data) == pytest.approx(expected, abs=0.01)
+
+
+def test_channel_missing_done_fails():
+    data = channel_record([(10.05e-6, 10.2e-6)], done_at=20e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.calibration_cycles(data)
+
+
+# ----------------------------------------------------------------------------
+# Calibration
+# ----------------------------------------------------------------------------
+
+def ramp_record(trip, low=-8e-3, high=8e-3, begin=10e-6, rate=4e3):
+    time = np.arange(0, 20e-6, 2e-9)
+    span = (high - low) / rate
+    down = -low / rate
+    vth = np.interp(time, [begin, begin + down, begin + down + span, begin + down + 2 * span],
+                    [0, low, high, low])
+    hit = np.where(vth < trip, 1.8, 0.0)
+    return time, vth, hit
+
+
+@pytest.mark.parametrize("trip", [1.5e-3, -2.5e-3])
+def test_ramp_toggle_levels_both_signs(trip):
+    time, vth, hit = ramp_record(trip)
+    supply = np.full_like(time, 1.8)
+    rising, falling = measure.ramp_toggles(time, vth, hit, supply, 9.9e-6)
+    assert rising == pytest.approx(trip, abs=0.05e-3)
+    assert falling == pytest.approx(trip, abs=0.05e-3)
+
+
+def test_ramp_without_toggle_fails():
+    time, vth, hit = ramp_record(20e-3)
+    hit[:] = 1.8
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_toggles(time, vth, hit, np.full_like(time, 1.8), 9.9e-6)
+
+
+def test_trim_code_msb_first():
+    data = {"vdd": np.array([1.8, 1.8])}
+    for name, level in zip(measure.TRIM_COLUMNS, (1.8, 0, 0, 1.8, 1.8)):
+        data[name] = np.array([0.0, level])
+    assert measure.trim_code(data) == 0b10011
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(tmp_path / "absent.data"), 3)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(os.path.join(CASES, "garbled.data"), 3)
+
+
+def test_short_row_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(os.path.join(CASES, "short_row.data"), 3)
+
+
+def test_command_exits_nonzero_without_data(tmp_path):
+    script = os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py")
+    result = subprocess.run([sys.executable, script, "pulse"], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert "=" not in result.stdout
