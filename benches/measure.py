@@ -219,6 +219,22 @@ def integrated_rms(frequency, density, low=1e3, high=1e9):
     return float(np.sqrt(np.trapezoid(density[band] ** 2, frequency[band])))
 
 
+def bias_match(path, end=None, span=1e-6, vgf_band=10e-3, baseline_band=5e-3):
+    """Mean vgf and csa_out of the clocked copy against the resistor copy."""
+    time, vgf_clocked, vgf_resistor, out_clocked, out_resistor = read_table(path, 5)
+    end = time[-1] if end is None else end
+    window = (time >= end - span) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"{path}: no samples in the comparison window")
+    vgf_offset = float(np.mean(vgf_resistor[window]) - np.mean(vgf_clocked[window]))
+    baseline_offset = float(np.mean(out_resistor[window]) - np.mean(out_clocked[window]))
+    if abs(vgf_offset) > vgf_band:
+        raise MeasureError(f"resistor stand-in moves vgf by {vgf_offset * 1e3:.1f} mV")
+    if abs(baseline_offset) > baseline_band:
+        raise MeasureError(f"resistor stand-in moves the baseline by {baseline_offset * 1e3:.1f} mV")
+    return [("vgf_offset_mv", vgf_offset * 1e3), ("baseline_offset_mv", baseline_offset * 1e3)]
+
+
 def noise_figures(folder):
     frequency, density = read_table(os.path.join(folder, "noise.data"), 2)
     time, out, current = read_table(os.path.join(folder, "noise_gain.data"), 3)
@@ -226,7 +242,8 @@ def noise_figures(folder):
     index = nearest_pulse(pulses, 1000)
     _, height, _, _ = pulse_response(time, out, pulses, index)
     volts_per_electron = height / pulses[index][2]
-    return [("noise_e", integrated_rms(frequency, density) / volts_per_electron)]
+    figures = bias_match(os.path.join(folder, "noise_bias.data"), end=pulses[0][0] - 50e-9)
+    return [("noise_e", integrated_rms(frequency, density) / volts_per_electron)] + figures
 
 
 def tian_loop_gain(a, b, c, d):
@@ -256,7 +273,8 @@ def loop_figures(folder):
     table = read_table(os.path.join(folder, "loop.data"), 9)
     frequency = table[0]
     a, b, c, d = (table[1 + 2 * n] + 1j * table[2 + 2 * n] for n in range(4))
-    return [("phase_margin_deg", phase_margin_deg(frequency, tian_loop_gain(a, b, c, d)))]
+    figures = bias_match(os.path.join(folder, "loop_bias.data"))
+    return [("phase_margin_deg", phase_margin_deg(frequency, tian_loop_gain(a, b, c, d)))] + figures
 
 
 # ----------------------------------------------------------------------------

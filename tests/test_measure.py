@@ -152,10 +152,40 @@ def test_noise_in_electrons(tmp_path):
     write(tmp_path / "noise.data", [frequency, np.full_like(frequency, 10e-9)])
     time, out, current = csa_record([1000], gain=20e-3 / 1000)
     write(tmp_path / "noise_gain.data", [time, out, current])
-    (name, value), = measure.noise_figures(str(tmp_path))
+    write_bias(tmp_path / "noise_bias.data", 0.0, 0.0, end=time[-1])
+    figures = dict(measure.noise_figures(str(tmp_path)))
     expected = 10e-9 * np.sqrt(1e9 - 1e3) / (20e-3 / 1000)
-    assert name == "noise_e"
-    assert value == pytest.approx(expected, rel=0.01)
+    assert figures["noise_e"] == pytest.approx(expected, rel=0.01)
+
+
+def write_bias(path, vgf_offset, baseline_offset, end=7e-6):
+    time = np.linspace(0, end, 701)
+    ripple = 2e-3 * np.sin(2 * np.pi * 10e6 * time)
+    write(path, [time, 0.9 + ripple, np.full_like(time, 0.9 + vgf_offset),
+                 0.45 + 0.5 * ripple, np.full_like(time, 0.45 + baseline_offset)])
+
+
+@pytest.mark.parametrize("vgf_offset, baseline_offset", [(4e-3, -2e-3), (-4e-3, 2e-3)])
+def test_bias_match_signs(tmp_path, vgf_offset, baseline_offset):
+    write_bias(tmp_path / "bias.data", vgf_offset, baseline_offset)
+    figures = dict(measure.bias_match(str(tmp_path / "bias.data")))
+    assert figures["vgf_offset_mv"] == pytest.approx(vgf_offset * 1e3, abs=0.1)
+    assert figures["baseline_offset_mv"] == pytest.approx(baseline_offset * 1e3, abs=0.1)
+
+
+@pytest.mark.parametrize("vgf_offset, baseline_offset",
+                         [(12e-3, 0), (-12e-3, 0), (0, 6e-3), (0, -6e-3)])
+def test_bias_mismatch_fails(tmp_path, vgf_offset, baseline_offset):
+    write_bias(tmp_path / "bias.data", vgf_offset, baseline_offset)
+    with pytest.raises(measure.MeasureError):
+        measure.bias_match(str(tmp_path / "bias.data"))
+
+
+def test_bias_window_before_the_pulse(tmp_path):
+    write_bias(tmp_path / "bias.data", 0.0, 0.0)
+    measure.bias_match(str(tmp_path / "bias.data"), end=6.9e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.bias_match(str(tmp_path / "bias.data"), end=-1e-6)
 
 
 def tian_injections(frequency, gm, poles):

@@ -1,0 +1,102 @@
+noise bench of the pixel amplifier
+* ============================================================================
+* noise.sp                    amplifier noise at the discriminator input
+* ============================================================================
+* ngspice has no periodic noise analysis, so the clocked reference of the
+* replica bias is replaced in the noise copy by a kit poly resistor of
+* 1/(f Cref). A clocked copy runs beside it in the transient, and the
+* measurement fails unless both copies sit at the same vgf and baseline.
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.include ../circuits/pixel.spice
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+.param fclk    = 10e6
+.param cref    = {cref_effective}
+.param rsc_w   = 1
+.param rsc_l   = {rsc_w / (325 * fclk * cref)}
+.param cinj    = 10f
+.param qe      = 1.602176634e-19
+.param vpulse  = {1000 * qe / cinj}
+
+* ----------------------------------------------------------------------------
+* Force
+* ----------------------------------------------------------------------------
+Vsupply vdd 0 {vdd}
+Iref_a  vdd ibias_a 1u
+Iref_b  vdd ibias_b 1u
+Vclock  clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+Rclock  clk_src clk 50
+Vreset  rst 0 0
+Vhigh   one 0 {vdd}
+Vlow    zero 0 0
+
+* threshold line at a fixed level, off during the noise run
+Vthreshold vth_src 0 0.45
+Rline_a vth_src vth_a 2k
+Cline_a vth_a 0 0.5p
+Rline_b vth_src vth_b 2k
+Cline_b vth_b 0 0.5p
+
+* sensor of the clocked copy, silent leakage
+Cdet_a  in_a 0 100f
+Ileak_a in_a 0 100p
+
+* sensor of the noise copy
+* The leakage runs through a forward diode whose far end is held at AC
+* ground, because ngspice gives a reverse-biased diode almost no shot noise.
+* Its ideality of 4 keeps its own 1 GOhm shunt small against Mf.
+.model sensor_leak d is=1p n=4 xti=0 eg=1e-3 cjo=0
+Cdet_b  in_b 0 100f
+Dleak_b in_b leak_b sensor_leak
+Cleak_b leak_b 0 10n
+Ileak_b leak_b bias_neg 100p
+Vbias   bias_neg 0 -1
+
+* charge pulse into the noise copy
+Vcharge charge_src 0 pwl(0 0 7u 0 7.01u {-vpulse})
+Rcharge charge_src charge 50
+Cinj    charge inj {cinj}
+Vq      in_b inj 0
+
+* ----------------------------------------------------------------------------
+* DUT
+* ----------------------------------------------------------------------------
+Xclocked in_a out_a vth_a ibias_a clk one zero zero zero zero zero rst hit_a vdd 0 pixel
+Xload_a  hit_a 0 0 vdd vdd hitbuf_a sky130_fd_sc_hd__buf_1
+
+Xcsa_b   in_b out_b out_b rst vgf_b vcasn_b vcasp_b vbp_b vdd 0 csa_core
+Xbias_b  ibias_b clk vgf_b vbl_b vcasn_b vcasp_b vbp_b vbd_b vbt_b vdd 0 sc_b repbias_core
+Xrsc_b   sc_b 0 0 sky130_fd_pr__res_high_po w={rsc_w} l={rsc_l}
+Xdisc_b  out_b vth_b trim_p_b trim_n_b vbd_b hit_b vdd 0 disc
+Xdac_b   one zero zero zero zero zero trim_p_b trim_n_b vbt_b vdd 0 trimdac
+Xload_b  hit_b 0 0 vdd vdd hitbuf_b sky130_fd_sc_hd__buf_1
+Cw_in_b  in_b  0 2f
+Cw_out_b out_b 0 3f
+Cw_vgf_b vgf_b 0 5f
+
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ----------------------------------------------------------------------------
+* Control
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out_a) v(out_b) v(xclocked.vgf) v(vgf_b) i(vq)
+
+tran 0.5n 9u
+let iq = i(vq)
+wrdata noise_gain.data v(out_b) iq
+wrdata noise_bias.data v(xclocked.vgf) v(vgf_b) v(out_a) v(out_b)
+
+noise v(out_b) vcharge dec 20 1k 1G
+setplot noise1
+wrdata noise.data onoise_spectrum
+.endc
+.end
