@@ -1,0 +1,54 @@
+# ============================================================================
+# Makefile                          benches, tests and sign-off of the pixel
+# ============================================================================
+
+CONFIG   := signoff/pixel.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER   ?= tt_1v80_27C
+JOBS     ?= $(shell nproc)
+IVERILOG ?= iverilog
+BENCHES  := pulse noise loop channel calibration disc
+
+.PHONY: all test unit logic signoff pending $(BENCHES) crossings clean
+
+all: build/sar_cal.vvp
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+build/sar_cal.vvp: rtl/sar_cal.sv
+	@mkdir -p build
+	$(IVERILOG) -g2012 -o $@ $<
+
+build/sar_cal_tb.vvp: rtl/sar_cal.sv tb/sar_cal_tb.sv
+	@mkdir -p build
+	$(IVERILOG) -g2012 -o $@ $^
+
+logic: build/sar_cal_tb.vvp
+	vvp -n $<
+
+# ----------------------------------------------------------------------------
+# Benches at one corner
+# ----------------------------------------------------------------------------
+$(BENCHES): build/sar_cal.vvp
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+unit:
+	python3 -m pytest -q tests
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
+
+signoff: build/sar_cal.vvp pending
+	@for config in $(CONFIGS); do \
+	    signoff run $$config -j $(JOBS) || exit $$?; \
+	done
+
+test: unit logic signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,131 @@
+.. ==========================================================================
+.. design_review.rst          findings against the plan and their coverage
+.. ==========================================================================
+
+=============================
+Pixel channel design review
+=============================
+
+1 Findings against the plan
+===========================
+
+The plan was reviewed against the specification before any circuit was
+drawn, by working concrete cases through it at the worst corner. Each fault
+below came with a failing case, and the plan was changed to remove it. The
+last column names the bench or test that now shows the fault is gone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At power-up about 1.3 V stands across Cf, and Mf alone needs 7 us to
+       drain it, so the search runs on a railed output and ends at code 31.
+     - serious
+     - A reset NMOS with a half-size dummy across Cf, held on by sar_cal
+       while rst_n is low and released on the first edge of the search.
+     - channel bench (startup, calibration_time, count) and calibration
+       bench (trim_range) at every corner
+   * - R2
+     - The MIM edge term moves a 7 fF plate by +23/-20 %, so the gain at ss
+       with high capacitors falls to the 16 mV/ke limit.
+     - serious
+     - Cf_eff centred near 7 fF, built from wide plates in series, and the
+       kit's own spread used in the budgets.
+     - pulse bench, gain row at ss_1v71_m20C
+   * - R3
+     - A fixed copy of the bench current spans tau_f over 2:1, so no single
+       I_s holds both the 100 ns floor and the 1.5 us return.
+     - serious
+     - The replica sets I_s from a MIM capacitor switched at the bench
+       clock and a PTAT voltage, so tau_f follows a capacitor ratio and the
+       clock period.
+     - pulse bench, feedback_time_constant and return rows at every corner
+   * - R4
+     - A permanent half-LSB current only shifts the code grid, leaving a
+       residual of up to 1 LSB.
+     - serious
+     - The half-LSB unit is on during the search and off at done, and it
+       opposes increasing code, so the final code rounds.
+     - calibration bench, offset row over 10 seeds at every corner; the
+       search testbench checks the rounding
+   * - R5
+     - An extra 50 fF on csa_out slows the rise to 17 ns, so Mf eats more of
+       small pulses and breaks linearity at 1,000 electrons.
+     - serious
+     - No added load on csa_out, under 40 fF in all.
+     - pulse bench, linearity and gain rows at ss_1v71_m20C and ff_1v89_70C
+   * - R6
+     - The regular pfet pair at ss and -20 C leaves no headroom for its tail
+       source at 1.71 V.
+     - serious
+     - pfet_01v8_lvt input pair of at least 20 um2 per device.
+     - channel and calibration benches at ss_1v71_m20C (count, offset)
+   * - R7
+     - The residual budget omitted the LSB spread, hysteresis and DNL, and
+       reached 102 electrons.
+     - serious
+     - 1.3 mV LSB, DNL of 0.15 LSB, hysteresis under 0.1 LSB, a large global
+       threshold reference outside the channel, M1 of at least 6 um2.
+     - calibration bench, offset and trim_range rows
+   * - R8
+     - A mirror-loaded first stage saturated by the MSB step recovers in
+       2.5 us, so later decisions come late.
+     - moderate
+     - Low-gain clamped first stage that settles to 0.25 LSB within
+       4 cycles.
+     - disc bench (recovery_ns); calibration bench offset row
+   * - R9
+     - An unfiltered vbp mirror adds about 70 electrons of noise.
+     - moderate
+     - Filtered bias lines, budgeted at 20 electrons.
+     - noise bench at every corner
+
+2 Cases from the second review
+==============================
+
+A second reading of the plan raised six more cases. The table below keeps
+those that held, with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - Case
+     - Failing case
+     - Action
+   * - 1
+     - Noise on the falling edge of a hit can cross the threshold twice,
+       and the noiseless channel transient never shows it.
+     - Open. The model must report double counts with the amplifier noise,
+       and falling-edge hysteresis enabled with the threshold step is the
+       planned fix. Listed as pending.
+   * - 2
+     - With a static clock the switched Cref carries no current, so .noise
+       and the loop probe linearise a collapsed amplifier.
+     - The noise and loop benches replace only the switched Cref by a kit
+       poly resistor of 1/(f Cref), and fail unless vgf is within 10 mV and
+       the baseline within 5 mV of a clocked copy in the same run.
+   * - 3
+     - Cold with low capacitors, I_s follows Cref down while the return
+       still needs 1.3 nA, so tau_f and return cannot both hold.
+     - Open until the crossings are run. Listed as pending.
+   * - 4
+     - tau_f measured only at 100 pA and with a 300-electron pulse reads
+       high, hiding a time constant below 100 ns without leakage.
+     - The pulse bench measures the decay after 30 and 300 electrons at 0
+       and at 100 pA, and all four figures are held to the limits.
+   * - 5
+     - No limits file holds the extracted layout to gain, pulse and noise.
+     - Open. The drawn amplifier and discriminator get a configuration of
+       kind analog with these rows. Listed as pending.
+   * - 6
+     - If the half-LSB unit adds to the code, the residual lies between 0.5
+       and 1.5 LSB.
+     - The half unit shifts the trip by LSB/2 against increasing code, in
+       the DAC and in the search logic alike.
