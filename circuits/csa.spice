@@ -1,0 +1,64 @@
+* ============================================================================
+* csa.spice                 charge-sensitive amplifier of the pixel
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Amplifier core, output node of Cf, Mf and reset apart from the drain
+* ----------------------------------------------------------------------------
+
+.subckt csa_core in drain out rst vgf vcasn vcasp vbp vdd vss
+
+* Input branch
+* M1 is 8 um2 for offset and flicker noise, and sits in moderate inversion
+* at 6 uA so that its gm sets the white noise and the rise time.
+XM1   n1    in    vss   vss  sky130_fd_pr__nfet_01v8 W=8    L=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2   drain vcasn n1    vss  sky130_fd_pr__nfet_01v8 W=4    L=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM3   drain vcasp n2    vdd  sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* Load source
+* Six parallel units match the units of the vbp diode stack. L 2 holds the
+* gm of the load well below that of M1.
+XM4a  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XM4b  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XM4c  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XM4d  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XM4e  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XM4f  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* Feedback capacitor
+* Two wide plates in series halve the share of the edge term dw in Cf.
+* Both top plates face the floating middle node.
+XCfa  mid   out   sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4
+XCfb  mid   in    sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4
+
+* Feedback transistor
+* Mf runs in deep weak inversion. L 0.5 keeps its channel charge far below
+* Cf/4, so it acts as a lumped conductance and not as an RC line.
+XMf   out   vgf   in    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42  ps=1.42
+
+* Reset across Cf
+* The switch is split at the middle node of Cf, so the reset also clears
+* that node and gives it a DC path.
+XMra  out   rst   mid   vss  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26
+XMrb  mid   rst   in    vss  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26
+XMrd  in    rst_n in    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+
+* Reset complement
+XMin  rst_n rst   vss   vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMip  rst_n rst   vdd   vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26
+
+* Feedback gate decoupling
+* The plate goes to vdd so that vgf starts above its level at power-up and
+* the replica pulls it down at full current. From below it would charge at
+* the nA replica current and miss the start-up time.
+XCgf  vgf   vdd   sky130_fd_pr__cap_mim_m3_1 W=5   L=5
+
+.ends csa_core
+
+* ----------------------------------------------------------------------------
+* Amplifier
+* ----------------------------------------------------------------------------
+
+.subckt csa in out rst vgf vcasn vcasp vbp vdd vss
+Xcore in out out rst vgf vcasn vcasp vbp vdd vss csa_core
+.ends csa
