@@ -16,9 +16,11 @@ loop gain of the pixel amplifier
 * Parameters
 * ----------------------------------------------------------------------------
 .param fclk  = 10e6
-.param cref  = {cref_effective}
+* Cref as drawn in repbias (5.45 um square) and the stand-in's length from
+* the kit's own capacitance and sheet-resistance parameters at this corner
+.param cref  = {sw_cap_mim_ca * (5.45 + sw_cap_mim_dw * 1e6) * (5.45 + sw_cap_mim_dw * 1e6)}
 .param rsc_w = 1
-.param rsc_l = {rsc_w / (325 * fclk * cref)}
+.param rsc_l = {rsc_w / (sw_sky130_fd_pr__res_high_po_rs * fclk * cref) - 0.247}
 
 * ----------------------------------------------------------------------------
 * Force
@@ -64,7 +66,6 @@ Cw_in_b  in_b  0 2f
 Cw_out_b out_b 0 3f
 Cw_vgf_b vgf_b 0 5f
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ----------------------------------------------------------------------------
 * Control

@@ -71,8 +71,13 @@ def value_at(time, value, when):
     return float(np.interp(when, time, value))
 
 
-def find_pulses(time, current, threshold=1e-11):
-    """Charge pulses as (start, end, electrons), from the source current."""
+def find_pulses(time, current, threshold=2e-10, least=15):
+    """Charge pulses as (start, end, electrons), from the source current.
+
+    A pulse is a run of source current above threshold that carries at least
+    least electrons. The smallest bench pulse, 30 e in 10 ns, carries 0.48 nA;
+    the clock's feedthrough and the current that a moving IN draws back through
+    the injection capacitor stay below either bound."""
     starts = crossings(time, current, threshold, rising=True)
     ends = crossings(time, current, threshold, rising=False)
     pulses = []
@@ -85,7 +90,8 @@ def find_pulses(time, current, threshold=1e-11):
         span_t = np.concatenate(([start], time[inside], [end]))
         span_i = np.interp(span_t, time, current)
         charge = np.trapezoid(span_i, span_t) / ELECTRON
-        pulses.append((float(start), float(end), float(charge)))
+        if charge >= least:
+            pulses.append((float(start), float(end), float(charge)))
     if not pulses:
         raise MeasureError("no charge pulse in the record")
     return pulses

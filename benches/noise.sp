@@ -16,9 +16,11 @@ noise bench of the pixel amplifier
 * Parameters
 * ----------------------------------------------------------------------------
 .param fclk    = 10e6
-.param cref    = {cref_effective}
+* Cref as drawn in repbias (5.45 um square) and the stand-in's length from
+* the kit's own capacitance and sheet-resistance parameters at this corner
+.param cref    = {sw_cap_mim_ca * (5.45 + sw_cap_mim_dw * 1e6) * (5.45 + sw_cap_mim_dw * 1e6)}
 .param rsc_w   = 1
-.param rsc_l   = {rsc_w / (325 * fclk * cref)}
+.param rsc_l   = {rsc_w / (sw_sky130_fd_pr__res_high_po_rs * fclk * cref) - 0.247}
 .param cinj    = 10f
 .param qe      = 1.602176634e-19
 .param vpulse  = {1000 * qe / cinj}
@@ -58,7 +60,7 @@ Ileak_b leak_b bias_neg 100p
 Vbias   bias_neg 0 -1
 
 * charge pulse into the noise copy
-Vcharge charge_src 0 pwl(0 0 7u 0 7.01u {-vpulse})
+Vcharge charge_src 0 dc 0 ac 1 pwl(0 0 7u 0 7.01u {-vpulse})
 Rcharge charge_src charge 50
 Cinj    charge inj {cinj}
 Vq      in_b inj 0
@@ -79,7 +81,6 @@ Cw_in_b  in_b  0 2f
 Cw_out_b out_b 0 3f
 Cw_vgf_b vgf_b 0 5f
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ----------------------------------------------------------------------------
 * Control
@@ -88,15 +89,16 @@ Cw_vgf_b vgf_b 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out_a) v(out_b) v(xclocked.vgf) v(vgf_b) i(vq)
 
+* The noise run goes first, because a save list leaves it no vectors
+noise v(out_b) vcharge dec 20 1k 1G
+setplot noise1
+wrdata noise.data onoise_spectrum
+
+save v(out_a) v(out_b) v(xclocked.vgf) v(vgf_b) i(vq)
 tran 0.5n 9u
 let iq = i(vq)
 wrdata noise_gain.data v(out_b) iq
 wrdata noise_bias.data v(xclocked.vgf) v(vgf_b) v(out_a) v(out_b)
-
-noise v(out_b) vcharge dec 20 1k 1G
-setplot noise1
-wrdata noise.data onoise_spectrum
 .endc
 .end

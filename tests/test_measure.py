@@ -66,6 +66,15 @@ def test_pulses_found_with_their_charge():
     assert pulses[1][0] == pytest.approx(4e-6, abs=2e-9)
 
 
+def test_small_currents_are_not_pulses():
+    time, _, current = csa_record([30, 1000])
+    # Clock feedthrough: 0.15 nA spikes every 50 ns, and one 1 nA tail of 5 e.
+    current += 0.15e-9 * (np.mod(time, 50e-9) < 2e-9)
+    current += 1e-9 * ((time > 5.5e-6) & (time < 5.5e-6 + 5 * ELECTRON / 1e-9))
+    pulses = measure.find_pulses(time, current)
+    assert [round(p[2], -1) for p in pulses] == [30, 1000]
+
+
 def test_gain_and_peaking_known_answer():
     time, out, current = csa_record(LEAK_CHARGES, gain=20e-3 / 1000)
     pulses = measure.find_pulses(time, current)

@@ -1,0 +1,175 @@
+Pixel channel, whole circuit: trim search, gain pulse and threshold ramps
+
+* ============================================================================
+* calibration.sp             residual offset after the trim search
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+
+.include ../circuits/pixel.spice
+.include global_reference.spice
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+
+.param cinj     = 2f
+.param q_gain   = {1000 * 1.602176634e-19}
+.param vth_span = 6m
+.param pre_span = 25m
+.param pre_start = 17.5u
+
+* ----------------------------------------------------------------------------
+* Supply, bias and clock
+* ----------------------------------------------------------------------------
+
+Vsupply  vdd_source 0        PWL(0 0 1u {vdd})
+Vidd     vdd_source vdd      0
+Vss      vss        0        0
+Ibias    vdd        ibias    1u
+
+Vclock   clk_source 0        PULSE(0 {vdd} 50n 1n 1n 49n 100n)
+Rclock   clk_source clk      50
+
+* Release sits on a falling clock edge, so the search starts 50 ns later.
+* rst_n falls again at 16.2 us and puts the trim back to its reset code for
+* the untrimmed ramps, because d_cosim can't restart Icarus for a second
+* transient in the same run.
+Vrst_n   rst_n_source 0      PWL(0 0 3u 0 3.001u {vdd} 16.2u {vdd} 16.201u 0)
+Rrst_n   rst_n_source rst_n  50
+
+* ----------------------------------------------------------------------------
+* Threshold
+* ----------------------------------------------------------------------------
+
+Vref_supply vref_supply 0    {vdd}
+Xref     vref vref_supply 0  global_reference
+* VTH drops to the lower end of its ramp before the gain pulse. A toggle
+* on that fast edge would otherwise be read as the falling-ramp crossing.
+Vstep    vth_source vref     PWL(0 0 7.2u 0 7.3u {-vth_span} 10u {-vth_span}
++                                13u {vth_span} 16u {-vth_span}
++                                16.4u {-vth_span} 16.5u {-pre_span}
++                                {pre_start} {-pre_span} {pre_start + 5u} {pre_span}
++                                {pre_start + 10u} {-pre_span})
+Rvth     vth_source vth      2k
+Cvth     vth        0        0.5p
+
+* ----------------------------------------------------------------------------
+* Sensor and charge injection
+* ----------------------------------------------------------------------------
+
+Cdet     in         0        100f
+Vbias_sensor sensor_anode 0  -1
+Dleak    sensor_anode in     leakage
+.model leakage d(is=100p n=1 xti=0 eg=1e-3 cjo=0 rs=0)
+
+* Cinj is kept small because IN moves a little after each pulse and at
+* every logic edge, and the current that Cinj draws back must stay under
+* the 0.2 nA and 15 electrons that mark a charge pulse in the record. The source falls by Q/Cinj in
+* 10 ns and draws the charge out of IN
+Vq       q_source   0        PWL(0 0 8u 0 8.01u {-q_gain / cinj})
+Rq       q_source   q_drive  50
+Cinj     q_drive    q_meter  {cinj}
+Viq      in         q_meter  0
+
+* ----------------------------------------------------------------------------
+* Channel
+* ----------------------------------------------------------------------------
+
+Xpixel   in csa_out vth ibias clk code4 code3 code2 code1 code0 half rst hit vdd vss pixel
+
+* Counter load
+Xhit_load hit vss vss vdd vdd hit_load sky130_fd_sc_hd__buf_1
+
+* ----------------------------------------------------------------------------
+* Trim search logic
+* ----------------------------------------------------------------------------
+
+.model to_logic   adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+.model to_analog  dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
+.model search     d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar_cal.vvp"] delay=100p
+
+Ain      [clk rst_n hit] [clk_d rst_n_d comp_d] to_logic
+Asearch  [clk_d rst_n_d comp_d] [t4_d t3_d t2_d t1_d t0_d half_d rst_d done_d] search
+Aout     [t4_d t3_d t2_d t1_d t0_d half_d rst_d done_d]
++        [t4_a t3_a t2_a t1_a t0_a half_a rst_a done_a] to_analog
+
+* Output buffers
+Xbuf4    t4_a   vss vss vdd vdd code4 sky130_fd_sc_hd__buf_1
+Xbuf3    t3_a   vss vss vdd vdd code3 sky130_fd_sc_hd__buf_1
+Xbuf2    t2_a   vss vss vdd vdd code2 sky130_fd_sc_hd__buf_1
+Xbuf1    t1_a   vss vss vdd vdd code1 sky130_fd_sc_hd__buf_1
+Xbuf0    t0_a   vss vss vdd vdd code0 sky130_fd_sc_hd__buf_1
+Xbufh    half_a vss vss vdd vdd half  sky130_fd_sc_hd__buf_1
+Xbufr    rst_a  vss vss vdd vdd rst   sky130_fd_sc_hd__buf_1
+Xbufd    done_a vss vss vdd vdd done  sky130_fd_sc_hd__buf_1
+
+* ----------------------------------------------------------------------------
+* Control
+* ----------------------------------------------------------------------------
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+save v(vdd) v(hit) v(vth) v(vref) v(done) v(csa_out) i(Viq) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 2n 27.6u
+
+* Split the record
+let trimmed = (time le 16.15u)
+let last_trimmed = mean(trimmed) * length(time) - 1
+let untrimmed = (time ge 17u)
+let first_untrimmed = length(time) - mean(untrimmed) * length(time)
+let last_sample = length(time) - 1
+let vth_above_ref = v(vth) - v(vref)
+
+let cal_time = time[0,last_trimmed]
+let cal_vdd = v(vdd)[0,last_trimmed]
+let cal_hit = v(hit)[0,last_trimmed]
+let cal_vth = vth_above_ref[0,last_trimmed]
+let cal_done = v(done)[0,last_trimmed]
+let cal_out = v(csa_out)[0,last_trimmed]
+let cal_iq = i(Viq)[0,last_trimmed]
+let cal_trim4 = v(code4)[0,last_trimmed]
+let cal_trim3 = v(code3)[0,last_trimmed]
+let cal_trim2 = v(code2)[0,last_trimmed]
+let cal_trim1 = v(code1)[0,last_trimmed]
+let cal_trim0 = v(code0)[0,last_trimmed]
+
+let pre_time = time[first_untrimmed,last_sample]
+let pre_vdd = v(vdd)[first_untrimmed,last_sample]
+let pre_hit = v(hit)[first_untrimmed,last_sample]
+let pre_vth = vth_above_ref[first_untrimmed,last_sample]
+set record = $curplot
+
+* Trimmed ramps
+setplot new
+let time = {$record}.cal_time
+let vdd = {$record}.cal_vdd
+let hit = {$record}.cal_hit
+let vth = {$record}.cal_vth
+let done = {$record}.cal_done
+let csa_out = {$record}.cal_out
+let iq = {$record}.cal_iq
+let trim4 = {$record}.cal_trim4
+let trim3 = {$record}.cal_trim3
+let trim2 = {$record}.cal_trim2
+let trim1 = {$record}.cal_trim1
+let trim0 = {$record}.cal_trim0
+setscale time
+wrdata calibration.data vdd hit vth done csa_out iq trim4 trim3 trim2 trim1 trim0
+
+* Untrimmed ramps at the reset code
+setplot new
+let time = {$record}.pre_time
+let vdd = {$record}.pre_vdd
+let hit = {$record}.pre_hit
+let vth = {$record}.pre_vth
+setscale time
+wrdata calibration_pre.data vdd hit vth
+.endc
+
+.end
