@@ -26,10 +26,12 @@ XM4e  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.
 XM4f  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * Feedback capacitor
-* Two wide plates in series halve the share of the edge term dw in Cf.
-* Both top plates face the floating middle node.
-XCfa  mid   out   sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4
-XCfb  mid   in    sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4
+* Two 2.63 um plates in series give 7.7 fF at typical, which centres the
+* gain in 16 to 26 mV/ke over the cap corners. In series each plate is
+* twice as large, which halves the share of the edge term dw in Cf. Both
+* top plates face the floating middle node.
+XCfa  mid   out   sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
+XCfb  mid   in    sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
 
 * Feedback transistor
 * Mf runs in deep weak inversion. L 0.5 keeps its channel charge far below
@@ -42,6 +44,9 @@ XMf   out   vgf   in    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.12 as=0.
 XMra  out   rst   mid   vss  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26
 XMrb  mid   rst   in    vss  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26
 XMrd  in    rst_n in    vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+* The middle-node dummy takes back the half channels that both switches
+* leave there, which would otherwise step csa_out by about 67 mV.
+XMrm  mid   rst_n mid   vss  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26
 
 * Reset complement
 XMin  rst_n rst   vss   vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42

@@ -19,7 +19,9 @@ XMlb  bl1     vbl     bl2     vss  sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16
 XMlc  bl2     vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Sinks from vbl
-XNbp  bpraw   vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=1.2  L=15   ad=0.348 as=0.348 pd=2.98 ps=2.98
+* Nbp at W 1 L 15 draws about 90 nA, which the load stack turns into
+* 6.0 uA in M1 at typical.
+XNbp  bpraw   vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=1    L=15   ad=0.29  as=0.29  pd=2.58 ps=2.58
 XNbd  vbd     vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=1.7  L=12   ad=0.493 as=0.493 pd=3.98 ps=3.98
 XNcp  cpraw   vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=0.56 L=15   ad=0.162 as=0.162 pd=1.7 ps=1.7
 
@@ -38,64 +40,99 @@ XPbp8 bp9     bpraw   bp8     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29
 XPbp9 bpraw   bpraw   bp9     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Load bias filter
-* The diode's own 1/gm, a long transmission gate and 100 fF put the corner
-* near 700 kHz, below the band where the diode noise would reach M4. Each
-* filter capacitor sits on the rail from which its diode pulls the node hard,
-* so the node settles at start-up without slewing on the branch current.
-XTbpn  bpraw   vdd     vbp     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=20   ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTbpp  bpraw   vss     vbp     vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=20   ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The diode's own 1/gm, an L 8 transmission gate and 100 fF keep the
+* diode noise off M4, and still settle within 2 us of the supply ramp at
+* every corner; with L 20 the baseline at ss was still moving at 4 us.
+* Each filter capacitor sits on the rail from which its diode pulls the
+* node hard, so the node settles at start-up without slewing on the
+* branch current.
+XTbpn  bpraw   vdd     vbp     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=8    ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTbpp  bpraw   vss     vbp     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=8    ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCbp  vbp     vss     sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 
 * NMOS cascode bias
-XPcn  cnraw   bpraw   vdd     vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=20   ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNcna cnraw   cnraw   cn1     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=6    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNcnb cn1     cnraw   cn2     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=20   ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNcnc cn2     cnraw   vss     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=20   ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTcnn  cnraw   vdd     vcasn   vss  sky130_fd_pr__nfet_01v8 W=0.42 L=20   ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTcnp  cnraw   vss     vcasn   vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=20   ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Two vbd copies (0.5 uA) into a 32 um long stack put vcasn near 1.09 V,
+* so M1's drain sits near 0.34 V and M1 sees a drain voltage close to that
+* of the diode-connected replicas of the global reference. The branch is
+* fed from vbd, not from the slow load bias, and its filter is short, so
+* vcasn settles within 2 us of the supply ramp. W 0.5 is the narrowest
+* long device that the kit's ss models accept.
+XPcn0 cnraw   vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XPcn1 cnraw   vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNcna cnraw   cnraw   cn1     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=6    ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNcnb cn1     cnraw   cn2     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNcnc cn2     cnraw   vss     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=6    ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTcnn  cnraw   vdd     vcasn   vss  sky130_fd_pr__nfet_01v8 W=0.5  L=4    ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTcnp  cnraw   vss     vcasn   vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=4    ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCcn  vcasn   vdd     sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 
 * PMOS cascode bias
 XPcpa cp1     cp1     vdd     vdd  sky130_fd_pr__pfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPcpb cpraw   cpraw   cp1     cp1  sky130_fd_pr__pfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTcpn  cpraw   vdd     vcasp     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=20   ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTcpp  cpraw   vss     vcasp     vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=20   ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTcpn  cpraw   vdd     vcasp     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTcpp  cpraw   vss     vcasp     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCcp  vcasp   vss     sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 
-* Discriminator and DAC biases
+* Discriminator bias
 XPbd  vbd     vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbt  vbt     vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=5    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNbt  vbt     vbt     vss     vss  sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vbd also feeds the cascode bias of the amplifier, so 400 fF holds it
+* against the discriminator's switching. It goes to vss, so vbd starts low
+* at power-up and the diode pulls it up at full strength; towards vdd the
+* plate would hold vbd high, where only the weak sink can move it.
+XCbd  vbd     vss     sky130_fd_pr__cap_mim_m3_1 W=14  L=14
+
+* DAC bias
+* The DAC unit gates load vbt with about 1.2 pF. Four vbd copies (0.8 uA)
+* into ten diode units charge it within 1 us of the supply ramp, before
+* the search starts; a 80 nA branch left the DAC at a tenth of its range
+* for the first 10 us.
+XPbt0 vbt     vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbt1 vbt     vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbt2 vbt     vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbt3 vbt     vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNbt0 vbt     vbt     vss     vss  sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNbt1 vbt     vbt     vss     vss  sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNbt2 vbt     vbt     vss     vss  sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNbt3 vbt     vbt     vss     vss  sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNbt4 vbt     vbt     vss     vss  sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNbt5 vbt     vbt     vss     vss  sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNbt6 vbt     vbt     vss     vss  sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNbt7 vbt     vbt     vss     vss  sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNbt8 vbt     vbt     vss     vss  sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNbt9 vbt     vbt     vss     vss  sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * PTAT reference
 * ----------------------------------------------------------------------------
 * Both NMOS sides run in weak inversion with bulk at vss, so sc settles at
-* UT ln 8 and the current is UT ln 8 f Cref.
-XNa   ng      ng      vss     vss  sky130_fd_pr__nfet_01v8 W=4    L=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNb0  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=4    L=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNb1  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=4    L=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNb2  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=4    L=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNb3  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=4    L=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNb4  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=4    L=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNb5  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=4    L=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNb6  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=4    L=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNb7  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=4    L=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+* UT ln 8 and the current is UT ln 8 f Cref. W 2 L 1 keeps the gate load on
+* ng small; larger devices left the reference settling for 5 us after the
+* supply ramp, past the start-up limit.
+XNa   ng      ng      vss     vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNb0  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNb1  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNb2  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNb3  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNb4  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNb5  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNb6  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNb7  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPa0  vp      vp      vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPa1  vp      vp      vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPb0  ng      vp      vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPb1  ng      vp      vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Hold capacitor
-* Four times Cref keeps the ripple on sc near 11 mV, which moves the mean
-* current by about 1%.
-XCsh  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=11  L=11
+* Four times Cref. Each transfer moves sc by a fifth of its level, and Csh
+* with the switched Cref settles in about 0.4 us, well inside start-up.
+XCsh  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6
 
 * Start-up
-* The sense device pulls ks low once ng carries current. With ng at vss the
+* The sense device pulls ks low once ng carries current; at twice Na's
+* width it outpulls the 17 to 24 nA load at every corner. With ng at vss the
 * injector pulls vp down and lifts ng, which leaves the zero-current state.
-XSs   ks      ng      vss     vss  sky130_fd_pr__nfet_01v8 W=8    L=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSl   ks      vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=20   ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSs   ks      ng      vss     vss  sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSl   ks      vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSi   vp      ks      ng      vss  sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
@@ -145,10 +182,11 @@ XNdb2 phase2  dlb     vss     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.12
 XPdb2 phase2  dlb     vdd     vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Switched reference capacitor
-* 63 fF (5.6 um squared at 2 fF/um2) sets I_s near 2 nA per Mf copy, which
-* puts tau_f near 115 ns at 100 pA and above 105 ns with no leakage.
+* 38 fF (4.37 um squared at 2 fF/um2) sets I_s per Mf copy so that tau_f
+* sits near 125 ns, between the 100 ns floor and what the 1.5 us return
+* allows, with the few millivolts that vbl sits above IN counted in.
 XSwa  ct      phase1  sc      vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSwb  ct      phase2  vss     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCref ct      vss     sky130_fd_pr__cap_mim_m3_1 W=5.45 L=5.45
+XCref ct      vss     sky130_fd_pr__cap_mim_m3_1 W=4.22 L=4.22
 
 .ends repbias
