@@ -71,13 +71,15 @@ def value_at(time, value, when):
     return float(np.interp(when, time, value))
 
 
-def find_pulses(time, current, threshold=2e-10, least=15):
+def find_pulses(time, current, threshold=2e-10, least=15, holdoff=5e-7):
     """Charge pulses as (start, end, electrons), from the source current.
 
     A pulse is a run of source current above threshold that carries at least
     least electrons. The smallest bench pulse, 30 e in 10 ns, carries 0.48 nA;
     the clock's feedthrough and the current that a moving IN draws back through
-    the injection capacitor stay below either bound."""
+    the injection capacitor stay below either bound. A run that starts within
+    holdoff of a pulse's start is the tail of that injection, drawn while IN
+    settles after a large step, and its charge joins that pulse."""
     starts = crossings(time, current, threshold, rising=True)
     ends = crossings(time, current, threshold, rising=False)
     pulses = []
@@ -90,7 +92,10 @@ def find_pulses(time, current, threshold=2e-10, least=15):
         span_t = np.concatenate(([start], time[inside], [end]))
         span_i = np.interp(span_t, time, current)
         charge = np.trapezoid(span_i, span_t) / ELECTRON
-        if charge >= least:
+        if pulses and start - pulses[-1][0] < holdoff:
+            first, _, earlier = pulses[-1]
+            pulses[-1] = (first, float(end), earlier + float(charge))
+        elif charge >= least:
             pulses.append((float(start), float(end), float(charge)))
     if not pulses:
         raise MeasureError("no charge pulse in the record")

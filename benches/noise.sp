@@ -16,9 +16,9 @@ noise bench of the pixel amplifier
 * Parameters
 * ----------------------------------------------------------------------------
 .param fclk    = 10e6
-* Cref as drawn in repbias (5.45 um square) and the stand-in's length from
+* Cref as drawn in repbias (4.22 um square) and the stand-in's length from
 * the kit's own capacitance and sheet-resistance parameters at this corner
-.param cref    = {sw_cap_mim_ca * (5.45 + sw_cap_mim_dw * 1e6) * (5.45 + sw_cap_mim_dw * 1e6)}
+.param cref    = {sw_cap_mim_ca * (4.22 + sw_cap_mim_dw * 1e6) * (4.22 + sw_cap_mim_dw * 1e6)}
 .param rsc_w   = 1
 .param rsc_l   = {rsc_w / (sw_sky130_fd_pr__res_high_po_rs * fclk * cref) - 0.247}
 .param cinj    = 10f

@@ -75,6 +75,17 @@ def test_small_currents_are_not_pulses():
     assert [round(p[2], -1) for p in pulses] == [30, 1000]
 
 
+def test_injection_tail_joins_its_pulse():
+    time, _, current = csa_record([10000, 1000])
+    # IN settling after the large step draws 16 e back 40 ns after it starts
+    tail = (time > 1.04e-6) & (time < 1.04e-6 + 16 * ELECTRON / 1e-9)
+    current += 1e-9 * tail
+    pulses = measure.find_pulses(time, current)
+    assert len(pulses) == 2
+    assert pulses[0][2] == pytest.approx(10016, rel=2e-3)
+    assert pulses[1][2] == pytest.approx(1000, rel=2e-3)
+
+
 def test_gain_and_peaking_known_answer():
     time, out, current = csa_record(LEAK_CHARGES, gain=20e-3 / 1000)
     pulses = measure.find_pulses(time, current)
