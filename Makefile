@@ -36,17 +36,15 @@ $(BENCHES): build/sar_cal.vvp
 # ----------------------------------------------------------------------------
 # Crossing corners, outside CI
 # ----------------------------------------------------------------------------
-CROSSINGS        := ss_1v71_70C ff_1v71_70C ff_1v89_m20C ss_1v71_m20C_low ff_1v89_70C_high
+CROSSINGS        := ss_1v71_70C,ff_1v71_70C,ff_1v89_m20C,ss_1v71_m20C_low,ff_1v89_70C_high
 CROSSING_BENCHES := pulse disc channel
 
 crossings: build/sar_cal.vvp
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
-	    for bench in $(CROSSING_BENCHES); do \
-	        echo "== $$bench $$corner"; \
-	        signoff sim benches/crossings.toml $$bench --corner $$corner \
-	            --out build/crossings/$$bench.$$corner || true; \
-	    done; \
+	@for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench"; \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
+	        --out build/crossings/$$bench || true; \
 	done 2>&1 | tee build/crossings/summary.txt
 
 # ----------------------------------------------------------------------------

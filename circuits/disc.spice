@@ -73,19 +73,12 @@ XMCL trim_p tail comp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.12
 * Output inverter
 * ----------------------------------------------------------------------------
 
-* Pull-up bias filter
-* The starve node swings by a volt when hit toggles and kicks its gates.
-* On vbd that kick reached the amplifier's cascode bias and moved csa_out
-* by 2 mV, so the pull-up takes its gate from vbd through 1.3 to 2.3 Mohm
-* and 200 fF.
-XRS1 vbd  vdd vbs1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRS2 vbs1 vdd vbs2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRS3 vbs2 vdd vbs  vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCS  vbs  vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-
-* Pull-up starved to two vbd copies (0.5 uA) to bound the crossing current
-XMS1 starve vbs vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2 starve vbs vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Pull-up
+* A long device with its gate on vss bounds the crossing current to 0.46
+* to 0.88 uA over the corners. A pull-up starved from vbd kicked that line
+* with the volt swing of its drain each time hit toggled, and vbd feeds the
+* amplifier's cascode bias, so csa_out moved by 2 mV.
+XMS  starve vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOP hit comp starve vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMON hit comp vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -75,11 +75,6 @@ XCcp  vcasp   vss     sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 
 * Discriminator bias
 XPbd  vbd     vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vbd also feeds the cascode bias of the amplifier, so 400 fF holds it
-* against the discriminator's switching. It goes to vss, so vbd starts low
-* at power-up and the diode pulls it up at full strength; towards vdd the
-* plate would hold vbd high, where only the weak sink can move it.
-XCbd  vbd     vss     sky130_fd_pr__cap_mim_m3_1 W=14  L=14
 
 * DAC bias
 * The DAC unit gates load vbt with about 1.2 pF. Four vbd copies (0.8 uA)
@@ -136,19 +131,34 @@ XSl   ks      vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=20   ad=0.14
 XSi   vp      ks      ng      vss  sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
+* Input replica
+* ----------------------------------------------------------------------------
+* A third of the amplifier's input branch, from two M4 units through both
+* cascodes into a cascoded diode, so inr follows IN over process, supply
+* and temperature (3 to 7 mV above it). Mf's current goes as
+* exp((V_source - V_IN)/UT), and vbl moved against IN by 16 mV between
+* the corners, which spread tau_f by 1.7 to 1. A one-unit copy with a
+* W 1.33 input device tracked IN only within 18 mV, because of its width.
+XM4r0 n2r     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4r1 n2r     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3r  inr     vcasp   n2r     vdd  sky130_fd_pr__pfet_01v8 W=1.33 L=0.5  ad=0.386 as=0.386 pd=3.24 ps=3.24
+XM2r  inr     vcasn   n1r     vss  sky130_fd_pr__nfet_01v8 W=1.33 L=0.5  ad=0.386 as=0.386 pd=3.24 ps=3.24
+XM1r  n1r     inr     vss     vss  sky130_fd_pr__nfet_01v8 W=2.67 L=1    ad=0.774 as=0.774 pd=5.92 ps=5.92
+
+* ----------------------------------------------------------------------------
 * Feedback gate replica
 * ----------------------------------------------------------------------------
 * Half the reference current feeds eight copies of Mf with their sources at
-* vbl, so each carries the saturation current that Mf sees at the baseline.
+* inr, so each carries the saturation current that Mf sees at the baseline.
 XPf   vgf     vp      vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMfr0 vgf     vgf     vbl     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfr1 vgf     vgf     vbl     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfr2 vgf     vgf     vbl     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfr3 vgf     vgf     vbl     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfr4 vgf     vgf     vbl     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfr5 vgf     vgf     vbl     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfr6 vgf     vgf     vbl     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfr7 vgf     vgf     vbl     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMfr0 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMfr1 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMfr2 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMfr3 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMfr4 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMfr5 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMfr6 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMfr7 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends repbias_core
 

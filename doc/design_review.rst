@@ -102,30 +102,38 @@ those that held, with what was done about each.
    * - 1
      - Noise on the falling edge of a hit can cross the threshold twice,
        and the noiseless channel transient never shows it.
-     - Open. The model must report double counts with the amplifier noise,
-       and falling-edge hysteresis enabled with the threshold step is the
-       planned fix. Listed as pending.
+     - Still open. Falling-edge hysteresis enabled with the threshold step
+       and a model that reports double counts with the amplifier noise are
+       not built yet. Listed as pending (double_count).
    * - 2
      - With a static clock the switched Cref carries no current, so .noise
        and the loop probe linearise a collapsed amplifier.
-     - The noise and loop benches replace only the switched Cref by a kit
-       poly resistor of 1/(f Cref), and fail unless vgf is within 10 mV and
-       the baseline within 5 mV of a clocked copy in the same run.
+     - Fixed. The noise and loop benches replace only the switched Cref by
+       a kit poly resistor of 1/(f Cref), and fail unless vgf is within
+       10 mV and the baseline within 5 mV of a clocked copy in the same
+       run.
    * - 3
      - Cold with low capacitors, I_s follows Cref down while the return
-       still needs 1.3 nA, so tau_f and return cannot both hold.
-     - Open until the crossings are run. Listed as pending.
+       still needs more current, so tau_f and return cannot both hold.
+     - Still open. The pulse bench at the crossings confirms it: the
+       return is 1.71 us at ff, 1.89 V, -20 C and 1.60 us at ss, 1.71 V,
+       -20 C with low capacitors, while tau_f stays above 100 ns. Listed as
+       pending (cold_low_cap_return).
    * - 4
      - tau_f measured only at 100 pA and with a 300-electron pulse reads
        high, hiding a time constant below 100 ns without leakage.
-     - The pulse bench measures the decay after 30 and 300 electrons at 0
-       and at 100 pA, and all four figures are held to the limits.
+     - Fixed. The pulse bench measures the decay after 30 and 300
+       electrons at 0 and at 100 pA, and all four figures are held to the
+       limits.
    * - 5
      - No limits file holds the extracted layout to gain, pulse and noise.
-     - Open. The drawn amplifier and discriminator get a configuration of
-       kind analog with these rows. Listed as pending.
+     - Not built yet. The drawn amplifier and discriminator get a
+       configuration of kind analog with these rows. Listed as pending
+       (extracted_rows).
    * - 6
      - If the half-LSB unit adds to the code, the residual lies between 0.5
        and 1.5 LSB.
-     - The half unit shifts the trip by LSB/2 against increasing code, in
-       the DAC and in the search logic alike.
+     - Fixed. The half unit shifts the trip by LSB/2 against increasing
+       code, in the DAC and in the search logic alike. The discriminator
+       bench gives a half step of -0.60 to -0.75 mV against an LSB of 1.22
+       to 1.50 mV, and the search testbench checks the rounding.

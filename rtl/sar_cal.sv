@@ -26,7 +26,8 @@ module sar_cal (
         HOLD
     } state_t;
 
-    localparam logic [2:0] DECIDE = 3'd5;
+    localparam logic [2:0] DECIDE       = 3'd5;
+    localparam logic [2:0] RELEASE_WAIT = 3'd2;
 
     state_t     state;
     logic [2:0] cycle;
@@ -59,10 +60,17 @@ module sar_cal (
             done     <= 1'b0;
         end else begin
             case (state)
+                // The released reset leaves csa_out and the discriminator
+                // settling for about half a microsecond, so the first
+                // decision waits two more cycles than the others.
                 START: begin
-                    rst   <= 1'b0;
-                    cycle <= 3'd0;
-                    state <= SEARCH;
+                    rst <= 1'b0;
+                    if (cycle == RELEASE_WAIT) begin
+                        cycle <= 3'd0;
+                        state <= SEARCH;
+                    end else begin
+                        cycle <= cycle + 3'd1;
+                    end
                 end
 
                 SEARCH: begin

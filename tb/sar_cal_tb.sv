@@ -13,7 +13,7 @@ module sar_cal_tb;
     localparam real PERIOD      = 100.0;
     localparam real LSB_MV      = 1.3;
     localparam int  CYCLE_LIMIT = 40;
-    localparam int  CYCLE_PLAN  = 38;
+    localparam int  CYCLE_PLAN  = 40;
     localparam int  TIMEOUT     = 60;
 
     // ------------------------------------------------------------------------
