@@ -137,3 +137,42 @@ those that held, with what was done about each.
        code, in the DAC and in the search logic alike. The discriminator
        bench gives a half step of -0.60 to -0.75 mV against an LSB of 1.22
        to 1.50 mV, and the search testbench checks the rounding.
+
+3 Runs that cover the serious findings
+======================================
+
+The figures below are from the schematic, in the CI run ``signoff run
+signoff/pixel.toml`` of this revision, at the corners named. Ranges over
+mismatch are over the ten fixed-seed samples of each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 64
+
+   * - Id
+     - Bench and rows
+     - Figures
+   * - R1
+     - channel: startup, calibration_time, count
+     - start-up 2.25, 2.23 and 2.30 us, 40 cycles and exactly one count at
+       tt_1v80_27C, ss_1v71_m20C and ff_1v89_70C
+   * - R2
+     - pulse: gain at ss_1v71_m20C and ff_1v89_70C
+     - 17.1 and 25.1 mV/ke against 16 to 26
+   * - R3
+     - pulse: feedback_time_constant and return at every corner
+     - tau_f 122 to 139, 127 to 142 and 108 to 120 ns; return 1.28, 1.23
+       and 1.22 us at tt, ss and ff
+   * - R4
+     - calibration: offset over the seeds at every corner
+     - -34.5 to 24.3, -40.5 to 21.9 and -28.5 to 17.6 e at tt, ss and ff
+   * - R5
+     - pulse: gain and linearity at ss_1v71_m20C and ff_1v89_70C
+     - linearity 3.87 and 4.19 % against 5 %
+   * - R6
+     - channel and calibration at ss_1v71_m20C: count and offset
+     - one count; offset -40.5 to 21.9 e
+   * - R7
+     - calibration: offset and trim_range over the seeds
+     - final codes 12 to 22, 11 to 28 and 13 to 22 at tt, ss and ff, off
+       both rails

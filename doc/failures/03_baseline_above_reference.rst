@@ -17,7 +17,7 @@ Cause
 Fix
   The sink of the load bias is W 1 L 15, which sets M1 at 6.0 uA, and the
   NMOS cascode bias is raised to about 1.09 V, which puts M1's drain near
-  0.34 V. The baseline now sits 3.1 mV above the reference at tt_1v80_27C,
-  2.1 mV at ss_1v71_m20C and 4.1 mV at ff_1v89_70C (operating-point
-  transients of the schematic with 100 pA drawn from IN), and the trim
-  covers the rest.
+  0.34 V. The baseline now sits 2.5 mV above the reference at tt_1v80_27C,
+  1.6 mV at ss_1v71_m20C and 3.5 mV at ff_1v89_70C (operating-point
+  transients of the final schematic with 100 pA drawn from IN), and the
+  trim covers the rest.

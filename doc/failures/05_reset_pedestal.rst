@@ -16,7 +16,8 @@ Cause
 
 Fix
   A dummy of the full switch width with both ends on the middle node,
-  driven by the reset complement. The released step is now 2.4 mV at
-  tt_1v80_27C, 1.0 mV at ss_1v71_m20C and 2.7 mV at ff_1v89_70C
-  (schematic transients of the amplifier and bias with the reset
-  released at 3.05 us).
+  driven by the reset complement. With the final schematic, csa_out rises
+  by 2.2 mV at tt_1v80_27C, 1.5 mV at ss_1v71_m20C and 2.1 mV at
+  ff_1v89_70C when the reset is released, including the drop that Mf needs
+  to carry the 100 pA of leakage (schematic transients of the amplifier
+  and bias with the reset released at 3.05 us).

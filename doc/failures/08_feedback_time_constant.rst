@@ -15,5 +15,6 @@ Cause
 
 Fix
   Cf plates of 2.63 um (7.7 fF in series), Cref of 4.22 um (38 fF) and a
-  hold capacitor of four times Cref. The pulse bench then gives gain
-  16.7 to 25.0 mV/ke and tau_f 114 to 154 ns over the three CI corners.
+  hold capacitor of four times Cref. With the later fixes, the CI run
+  gives a gain of 17.1 to 25.1 mV/ke and tau_f of 108 to 142 ns over the
+  three CI corners.

@@ -34,8 +34,8 @@ The channel is built from four analog blocks and one logic block.
 | Block | File | Contents |
 |---|---|---|
 | csa | circuits/csa.spice | NMOS-input telescopic cascode, 7.7 fF MIM Cf in two plates, feedback NMOS Mf, split reset switch with dummies |
-| repbias | circuits/repbias.spice | M1 replica, load and cascode biases, PTAT core with the switched Cref, Mf replica that sets vgf, discriminator and DAC biases |
-| disc | circuits/disc.spice | lvt PMOS input pair, clamped low-gain first stage, second stage, starved output inverter |
+| repbias | circuits/repbias.spice | M1 replica and load chain, cascode biases, cascoded input replica, PTAT core with the switched Cref, Mf replica that sets vgf, discriminator and DAC biases |
+| disc | circuits/disc.spice | lvt PMOS input pair, clamped low-gain first stage, second stage, output inverter with a current-limited pull-up |
 | trimdac | circuits/trimdac.spice | 31 binary-weighted unit currents, half-LSB unit, code switches (typed out by circuits/trimdac_gen.py) |
 | pixel | circuits/pixel.spice | the four blocks and estimated wire loads, included by the benches |
 | sar_cal | rtl/sar_cal.sv | amplifier reset, two-flop synchroniser, five-bit search, one check step, half-LSB control |
@@ -44,11 +44,36 @@ The channel is built from four analog blocks and one logic block.
 
 The table below gives the figures of the locked rows at the three CI
 corners. Every figure is from the schematic, simulated in ngspice by the
-bench named in the first column, in the run `signoff run
+bench named in the second column, in the CI run `signoff run
 signoff/pixel.toml` of this revision. Calibration figures are the range
 over the ten fixed-seed mismatch samples.
 
-RESULTS_TABLE
+| Row | Bench | Limit | tt_1v80_27C | ss_1v71_m20C | ff_1v89_70C | Unit |
+|---|---|---|---|---|---|---|
+| gain | pulse | 16 to 26 | 20.8 | 17.1 | 25.1 | mV/ke |
+| peaking | pulse | at most 200 | 41.0 | 39.0 | 43.0 | ns |
+| return | pulse | at most 1.5 | 1.28 | 1.23 | 1.22 | us |
+| linearity | pulse | at most 5 | 4.17 | 3.87 | 4.19 | % |
+| feedback_time_constant | pulse | 100 to 300 | 122 to 139 | 127 to 142 | 108 to 120 | ns |
+| noise | noise | at most 200 | 138 | 131 | 143 | e rms |
+| noise_typical | noise | at most 130 (stretch) | 138 | - | - | e rms |
+| stability | loop | at least 60 | 90.0 | 91.3 | 87.7 | deg |
+| count_typical | channel | exactly 1 | 1 | - | - | counts |
+| count | channel | exactly 1 | 1 | 1 | 1 | counts |
+| idle | channel | 0 | 0 | 0 | 0 | counts |
+| calibration_time | channel | at most 40 | 40 | 40 | 40 | cycles |
+| startup | channel | at most 4 | 2.25 | 2.23 | 2.30 | us |
+| power | channel | at most 40 | 23.9 | - | - | uW |
+| offset | calibration | -80 to 80 | -34.5 to 24.3 | -40.5 to 21.9 | -28.5 to 17.6 | e |
+| offset_untrimmed | calibration | reported | -373 to 159 | -428 to 424 | -252 to 205 | e |
+| trim_range | calibration | 1 to 30 | 12 to 22 | 11 to 28 | 13 to 22 | code |
+
+Every row in the table is met at every corner except the stretch rows,
+which gate nothing. The noise at typical is 138 e rms against the stretch
+target of 130, and one sample at ss_1v71_m20C ends at -40.5 e against the
+stretch offset of 40 e. The supply current is about 13 uA at typical,
+above the specification's budget of near 11 uA, because of the input
+replica in the bias (2 uA) and the faster cascode and DAC biases.
 
 Rows that are missed, and parts that are not built yet, are listed in
 signoff/pending, which CI prints.
