@@ -46,13 +46,31 @@ module sar_cal (
         end
     end
 
+    // Cycle counter
     // Each decision samples comp_sync at the sixth edge after the code
     // changed, which leaves four cycles of settling ahead of the two
-    // synchroniser stages.
+    // synchroniser stages. The released reset leaves csa_out and the
+    // discriminator settling for about half a microsecond, so the first
+    // decision waits two more cycles than the others.
+    logic [2:0] wait_length;
+    logic       decide;
+
+    always_comb wait_length = (state == START) ? RELEASE_WAIT : DECIDE;
+    always_comb decide      = (cycle == wait_length);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            cycle <= 3'd0;
+        else if (decide || state == FINISH || state == HOLD)
+            cycle <= 3'd0;
+        else
+            cycle <= cycle + 3'd1;
+    end
+
+    // Search
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state    <= START;
-            cycle    <= 3'd0;
             bit_mask <= 5'b10000;
             trim     <= 5'b10000;
             half     <= 1'b1;
@@ -60,41 +78,28 @@ module sar_cal (
             done     <= 1'b0;
         end else begin
             case (state)
-                // The released reset leaves csa_out and the discriminator
-                // settling for about half a microsecond, so the first
-                // decision waits two more cycles than the others.
                 START: begin
                     rst <= 1'b0;
-                    if (cycle == RELEASE_WAIT) begin
-                        cycle <= 3'd0;
+                    if (decide)
                         state <= SEARCH;
-                    end else begin
-                        cycle <= cycle + 3'd1;
-                    end
                 end
 
                 SEARCH: begin
-                    if (cycle == DECIDE) begin
-                        cycle    <= 3'd0;
+                    if (decide) begin
                         trim     <= (comp_sync ? trim : trim & ~bit_mask) | (bit_mask >> 1);
                         bit_mask <= bit_mask >> 1;
                         if (bit_mask[0])
                             state <= CHECK;
-                    end else begin
-                        cycle <= cycle + 3'd1;
                     end
                 end
 
                 // Repeat the test at the final code and step down one code
                 // if the comparator now disagrees with the kept bits.
                 CHECK: begin
-                    if (cycle == DECIDE) begin
-                        cycle <= 3'd0;
+                    if (decide) begin
                         if (!comp_sync && trim != 5'd0)
                             trim <= trim - 5'd1;
                         state <= FINISH;
-                    end else begin
-                        cycle <= cycle + 3'd1;
                     end
                 end
 
