@@ -11,16 +11,7 @@ loop gain of the pixel amplifier
 * Include
 * ----------------------------------------------------------------------------
 .include ../circuits/pixel.spice
-
-* ----------------------------------------------------------------------------
-* Parameters
-* ----------------------------------------------------------------------------
-.param fclk  = 10e6
-* Cref as drawn in repbias (4.22 um square) and the stand-in's length from
-* the kit's own capacitance and sheet-resistance parameters at this corner
-.param cref  = {sw_cap_mim_ca * (4.22 + sw_cap_mim_dw * 1e6) * (4.22 + sw_cap_mim_dw * 1e6)}
-.param rsc_w = 1
-.param rsc_l = {rsc_w / (sw_sky130_fd_pr__res_high_po_rs * fclk * cref) - 0.247}
+.include resistor_copy.spice
 
 * ----------------------------------------------------------------------------
 * Force
@@ -56,15 +47,7 @@ Iprobe  0 drain_b dc 0 ac 0
 Xclocked in_a out_a vth_a ibias_a clk one zero zero zero zero zero rst hit_a vdd 0 pixel
 Xload_a  hit_a 0 0 vdd vdd hitbuf_a sky130_fd_sc_hd__buf_1
 
-Xcsa_b   in_b drain_b out_b rst vgf_b vcasn_b vcasp_b vbp_b vdd 0 csa_core
-Xbias_b  ibias_b clk vgf_b vbl_b vcasn_b vcasp_b vbp_b vbd_b vbt_b vdd 0 sc_b repbias_core
-Xrsc_b   sc_b 0 0 sky130_fd_pr__res_high_po w={rsc_w} l={rsc_l}
-Xdisc_b  out_b vth_b trim_p_b trim_n_b vbd_b hit_b vdd 0 disc
-Xdac_b   one zero zero zero zero zero trim_p_b trim_n_b vbt_b vdd 0 trimdac
-Xload_b  hit_b 0 0 vdd vdd hitbuf_b sky130_fd_sc_hd__buf_1
-Cw_in_b  in_b  0 2f
-Cw_out_b out_b 0 3f
-Cw_vgf_b vgf_b 0 5f
+Xcopy_b  in_b drain_b out_b vth_b ibias_b clk rst vgf_b vdd 0 pixel_resistor
 
 
 * ----------------------------------------------------------------------------
