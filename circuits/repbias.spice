@@ -8,11 +8,12 @@
 
 .subckt repbias_core ibias clk vgf vbl vcasn vcasp vbp vbd vbt vdd vss sc
 
-* Reference input and baseline replica
-* The M1 replica is a stack of three W 4, L 1 devices at 1 uA, which holds
-* M1's density and tracks M1's gate-source voltage within 1.5 mV over the
-* corners (a single narrow device drifts by 16 mV). The level shifter on top
-* gives the pin its diode and keeps vbl a separate node.
+* Reference input and density replica
+* A stack of three W 4, L 1 devices at 1 uA holds M1's current density and
+* sets vbl for the sinks below. vbl is not IN: it sits 5 to 8 mV above IN
+* at the CI corners and moves by 16 mV against it over temperature, so the
+* Mf replicas take their sources from the input replica instead. The level
+* shifter on top gives the pin its diode and keeps vbl a separate node.
 XMlv  ibias   ibias   vbl     vss  sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMla  vbl     vbl     bl1     vss  sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMlb  bl1     vbl     bl2     vss  sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -26,8 +27,9 @@ XNbd  vbd     vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=1.7  L=12   ad=0.49
 XNcp  cpraw   vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=0.56 L=15   ad=0.162 as=0.162 pd=1.7 ps=1.7
 
 * Load source bias
-* Ten units of M4 in series at 100 nA copy the gate voltage of one unit at
-* 1 uA, so the six parallel units of M4 carry 6 uA.
+* Ten units of M4 in series at the Nbp current give the gate voltage of one
+* unit at about ten times that current, so the six parallel units of M4
+* carry 6 uA.
 XPbp0 bp1     bpraw   vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPbp1 bp2     bpraw   bp1     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPbp2 bp3     bpraw   bp2     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
