@@ -3,10 +3,12 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Amplifier core, output node of Cf, Mf and reset apart from the drain
+* Amplifier
 * ----------------------------------------------------------------------------
+* The cascode drain and the node of Cf, Mf and the reset are separate ports,
+* joined by the level above. The loop bench breaks the loop between them.
 
-.subckt csa_core in drain out rst vgf vcasn vcasp vbp vdd vss
+.subckt csa in drain out rst vgf vcasn vcasp vbp vdd vss
 
 * Input branch
 * M1 is 8 um2 for offset and flicker noise, and sits in moderate inversion
@@ -58,12 +60,4 @@ XMip  rst_n rst   vdd   vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.
 * the nA replica current and miss the start-up time.
 XCgf  vgf   vdd   sky130_fd_pr__cap_mim_m3_1 W=5   L=5
 
-.ends csa_core
-
-* ----------------------------------------------------------------------------
-* Amplifier
-* ----------------------------------------------------------------------------
-
-.subckt csa in out rst vgf vcasn vcasp vbp vdd vss
-Xcore in out out rst vgf vcasn vcasp vbp vdd vss csa_core
 .ends csa

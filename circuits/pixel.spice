@@ -7,7 +7,7 @@
 .subckt pixel in out vth ibias clk code4 code3 code2 code1 code0 half rst hit vdd vss
 
 * Amplifier and its bias
-Xcsa   in out rst vgf vcasn vcasp vbp vdd vss                      csa
+Xcsa   in out out rst vgf vcasn vcasp vbp vdd vss                  csa
 Xbias  ibias clk vgf vbl vcasn vcasp vbp vbd vbt vdd vss            repbias
 
 * Discriminator and trim

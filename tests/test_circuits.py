@@ -10,7 +10,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CIRCUITS = sorted(glob.glob(os.path.join(ROOT, "circuits", "*.spice")))
-OWN_CELLS = {"csa_core", "csa", "repbias_core", "repbias", "disc", "trimdac", "pixel"}
+OWN_CELLS = {"csa", "repbias_core", "repbias", "disc", "trimdac", "pixel"}
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 WIRE = re.compile(r"^Cw_\w+$")
