@@ -141,10 +141,10 @@ def nearest_pulse(pulses, electrons, tolerance=0.1):
 # Pulse figures
 # ----------------------------------------------------------------------------
 
-def gain_mv_per_ke(time, out, pulses):
-    index = nearest_pulse(pulses, 1000)
+def gain_mv_per_ke(time, out, pulses, electrons=1000):
+    index = nearest_pulse(pulses, electrons)
     _, height, _, _ = pulse_response(time, out, pulses, index)
-    return height * 1e3 / (pulses[index][2] / 1000)
+    return height * 1e3 / (electrons / 1000)
 
 
 def peaking_ns(time, out, pulses):
@@ -170,11 +170,17 @@ def return_us(time, out, pulses, band=5e-3):
 
 
 def linearity_pct(time, out, pulses, points=(1000, 2000, 4000, 6000, 8000, 10000)):
+    """Largest deviation of the peaks from their least-squares line.
+
+    Each charge is the source's known step (Cinj times its voltage step), not
+    the integral of the source current, whose edges carry about 0.5 % of error
+    and would move the figure by more than a point. The integral only picks
+    the pulse."""
     charges, heights = [], []
     for electrons in points:
         index = nearest_pulse(pulses, electrons)
         _, height, _, _ = pulse_response(time, out, pulses, index)
-        charges.append(pulses[index][2])
+        charges.append(electrons)
         heights.append(height)
     charges, heights = np.array(charges), np.array(heights)
     slope, offset = np.polyfit(charges, heights, 1)

@@ -124,6 +124,30 @@ def test_linearity_known_answer():
     assert measure.linearity_pct(time, out, pulses) == pytest.approx(expected, rel=0.02)
 
 
+def test_linearity_takes_the_known_step():
+    # The 1,000 e pulse's current reads 1.5 % high, as a source edge can. The
+    # peaks are exactly linear in the known charges, so the figure stays near
+    # zero; the integral would have put the 1,000 e point 1.5 % off the line.
+    time, out, current = csa_record(LEAK_CHARGES)
+    first = (time > 3e-6 * 2 + 1e-6 - 1e-9) & (time < 3e-6 * 2 + 1e-6 + 20e-9)
+    current[first] *= 1.015
+    pulses = measure.find_pulses(time, current)
+    assert pulses[2][2] == pytest.approx(1015, rel=2e-3)
+    assert measure.linearity_pct(time, out, pulses) < 0.2
+    assert measure.gain_mv_per_ke(time, out, pulses) == pytest.approx(20, rel=0.01)
+
+
+def test_linearity_sign_of_the_bend():
+    # Compression and expansion of the same size give the same figure
+    time, out, current = csa_record(LEAK_CHARGES, compress=0.03)
+    pulses = measure.find_pulses(time, current)
+    squeezed = measure.linearity_pct(time, out, pulses)
+    time, out, current = csa_record(LEAK_CHARGES, compress=-0.03)
+    stretched = measure.linearity_pct(time, out, measure.find_pulses(time, current))
+    assert squeezed > 1
+    assert stretched == pytest.approx(squeezed, rel=0.1)
+
+
 def test_return_time_known_answer():
     # 10,000 e at 20 mV/ke is 200 mV; it decays to 5 mV at tau ln(40)
     time, out, current = csa_record([10000], tau=200e-9, rise=2e-9)
