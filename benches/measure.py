@@ -430,6 +430,74 @@ def calibration_figures(folder):
 
 
 # ----------------------------------------------------------------------------
+# Start-up figures
+# ----------------------------------------------------------------------------
+
+STARTUP_COLUMNS = ("time", "vdd", "reference", "vgf", "vcasn", "vcasp", "vbp")
+STARTUP_FILES = ("startup_fast.data", "startup_slow.data")
+
+
+def clock_average(time, value, period=100e-9, step=1e-9):
+    """Mean over one clock period, centred, on a uniform grid, so that the
+    switching ripple of the clocked reference does not read as an unsettled
+    line."""
+    grid = np.arange(time[0], time[-1], step)
+    samples = int(round(period / step))
+    if grid.size < 2 * samples:
+        raise MeasureError("record shorter than two clock periods")
+    kernel = np.ones(samples) / samples
+    smooth = np.convolve(np.interp(grid, time, value), kernel, mode="valid")
+    return grid[samples // 2:samples // 2 + smooth.size], smooth
+
+
+def settle_after(time, value, begin, band, tail=1e-6, quiet=2e-6):
+    """Time from begin until the clock-period mean stays within band of its
+    final value, the mean of the last microsecond. A line that has been
+    within the band for less than quiet at the end of the record is still
+    moving, and fails."""
+    grid, smooth = clock_average(time, value)
+    if grid[-1] - quiet <= begin:
+        raise MeasureError("record ends too soon after the supply ramp")
+    final = float(np.mean(smooth[grid >= grid[-1] - tail]))
+    after = grid >= begin
+    away = np.nonzero(np.abs(smooth[after] - final) > band(final))[0]
+    if away.size == 0:
+        return 0.0
+    settled = float(grid[after][away[-1]] + (grid[1] - grid[0]))
+    if grid[-1] - settled < quiet:
+        raise MeasureError("a bias line is still moving at the end of the record")
+    return settled - begin
+
+
+def ramp_end(time, vdd):
+    reached = np.nonzero(vdd >= (1 - 1e-6) * np.max(vdd))[0]
+    if reached[0] == 0:
+        raise MeasureError("the record starts after the supply ramp")
+    return float(time[reached[0]])
+
+
+def startup_settle(data):
+    end = ramp_end(data["time"], data["vdd"])
+    bands = {"reference": lambda final: 0.02 * abs(final)}
+    settle = {}
+    for name in STARTUP_COLUMNS[2:]:
+        band = bands.get(name, lambda final: 2e-3)
+        settle[name] = settle_after(data["time"], data[name], end, band)
+    return settle
+
+
+def startup_figures(folder):
+    figures, worst = [], 0.0
+    for file_name in STARTUP_FILES:
+        table = read_table(os.path.join(folder, file_name), len(STARTUP_COLUMNS))
+        settle = startup_settle(dict(zip(STARTUP_COLUMNS, table)))
+        ramp = file_name.split("_")[1].split(".")[0]
+        figures += [(f"settle_{ramp}_{name}_us", value * 1e6) for name, value in settle.items()]
+        worst = max(worst, max(settle.values()))
+    return [("settle_us", worst * 1e6)] + figures
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -439,6 +507,7 @@ BENCHES = {
     "loop": loop_figures,
     "channel": channel_figures,
     "calibration": calibration_figures,
+    "startup": startup_figures,
 }
 
 

@@ -390,3 +390,52 @@ def test_command_exits_nonzero_without_data(tmp_path):
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+def startup_record(ramp=1e-6, end=12e-6, tau=0.5e-6, ripple=5e-3, step=2e-9, start=0.0,
+                   reference_tau=0.2e-6):
+    """Lines that settle exponentially after the ramp, with clock ripple."""
+    time = np.arange(start, end, step)
+    vdd = np.clip(time / ramp, 0, 1) * 1.8
+    after = np.clip(time - ramp, 0, None)
+    wave = ripple * np.sin(2 * np.pi * 10e6 * time)
+    vgf = 0.9 + 50e-3 * np.exp(-after / tau) + wave
+    reference = 40e-9 * (1 - 0.5 * np.exp(-after / reference_tau))
+    flat = np.full_like(time, 1.0)
+    return dict(zip(measure.STARTUP_COLUMNS, (time, vdd, reference, vgf, flat, 0.5 * flat, flat)))
+
+
+def test_startup_known_answer_with_ripple():
+    # 50 mV decaying with 0.5 us reaches 2 mV at 0.5 ln 25 us; the 5 mV ripple
+    # at the clock frequency must not count
+    settle = measure.startup_settle(startup_record())
+    assert settle["vgf"] * 1e6 == pytest.approx(0.5 * np.log(25), abs=0.02)
+    # the current starts at half its value and settles to 2 % at 0.2 ln 25 us
+    assert settle["reference"] * 1e6 == pytest.approx(0.2 * np.log(25), abs=0.02)
+    assert settle["vcasn"] == 0.0
+
+
+@pytest.mark.parametrize("slow_tau, fast_tau", [(0.3e-6, 0.8e-6), (0.8e-6, 0.3e-6)])
+def test_startup_takes_the_slower_ramp(tmp_path, slow_tau, fast_tau):
+    fast = startup_record(ramp=10e-9, end=10e-6, tau=fast_tau)
+    slow = startup_record(ramp=100e-6, end=110e-6, tau=slow_tau, start=90e-6, step=5e-9)
+    for name, data in (("startup_fast.data", fast), ("startup_slow.data", slow)):
+        write(tmp_path / name, [data[column] for column in measure.STARTUP_COLUMNS])
+    figures = dict(measure.startup_figures(str(tmp_path)))
+    assert figures["settle_us"] == pytest.approx(0.8 * np.log(25), abs=0.02)
+
+
+def test_startup_still_moving_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.startup_settle(startup_record(tau=20e-6))
+
+
+def test_startup_missing_ramp_file_fails(tmp_path):
+    data = startup_record()
+    write(tmp_path / "startup_fast.data", [data[column] for column in measure.STARTUP_COLUMNS])
+    with pytest.raises(measure.MeasureError):
+        measure.startup_figures(str(tmp_path))
