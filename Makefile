@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt_1v80_27C
 JOBS     ?= $(shell nproc)
 IVERILOG ?= iverilog
-BENCHES  := pulse noise loop channel calibration disc
+BENCHES  := pulse noise loop channel calibration disc startup
 
 .PHONY: all test unit logic signoff pending $(BENCHES) crossings clean
 
