@@ -18,16 +18,15 @@ module sar_cal (
     // Sequence
     // ------------------------------------------------------------------------
 
-    typedef enum logic [2:0] {
+    typedef enum logic [1:0] {
         START,
         SEARCH,
         CHECK,
-        FINISH,
         HOLD
     } state_t;
 
-    localparam logic [2:0] DECIDE       = 3'd5;
-    localparam logic [2:0] RELEASE_WAIT = 3'd2;
+    localparam logic [2:0] DECIDE       = 3'd4;
+    localparam logic [2:0] RELEASE_WAIT = 3'd5;
 
     state_t     state;
     logic [2:0] cycle;
@@ -36,22 +35,25 @@ module sar_cal (
     logic       comp_sync;
 
     // Comparator synchroniser
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // The first stage samples on the falling edge, which gives the
+    // discriminator three and a half cycles to settle after a code change
+    // and still leaves half a cycle for the flop to resolve.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)
             comp_meta <= 1'b0;
-            comp_sync <= 1'b0;
-        end else begin
+        else
             comp_meta <= comp;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            comp_sync <= 1'b0;
+        else
             comp_sync <= comp_meta;
-        end
-    end
 
     // Cycle counter
-    // Each decision samples comp_sync at the sixth edge after the code
-    // changed, which leaves four cycles of settling ahead of the two
-    // synchroniser stages. The released reset leaves csa_out and the
-    // discriminator settling for about half a microsecond, so the first
-    // decision waits two more cycles than the others.
+    // Each decision takes the fifth edge after the code changed. The first
+    // one waits six more, so that csa_out has settled from the reset release
+    // for seven and a half cycles when comp is sampled.
     logic [2:0] wait_length;
     logic       decide;
 
@@ -61,7 +63,7 @@ module sar_cal (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             cycle <= 3'd0;
-        else if (decide || state == FINISH || state == HOLD)
+        else if (decide || state == HOLD)
             cycle <= 3'd0;
         else
             cycle <= cycle + 3'd1;
@@ -94,19 +96,16 @@ module sar_cal (
                 end
 
                 // Repeat the test at the final code and step down one code
-                // if the comparator now disagrees with the kept bits.
+                // if the comparator now disagrees with the kept bits. The
+                // half unit goes off with the same edge.
                 CHECK: begin
                     if (decide) begin
                         if (!comp_sync && trim != 5'd0)
                             trim <= trim - 5'd1;
-                        state <= FINISH;
+                        half  <= 1'b0;
+                        done  <= 1'b1;
+                        state <= HOLD;
                     end
-                end
-
-                FINISH: begin
-                    half  <= 1'b0;
-                    done  <= 1'b1;
-                    state <= HOLD;
                 end
 
                 default: state <= HOLD;

@@ -13,7 +13,7 @@ module sar_cal_tb;
     localparam real PERIOD      = 100.0;
     localparam real LSB_MV      = 1.3;
     localparam int  CYCLE_LIMIT = 40;
-    localparam int  CYCLE_PLAN  = 40;
+    localparam int  CYCLE_PLAN  = 36;
     localparam int  TIMEOUT     = 60;
 
     // ------------------------------------------------------------------------
@@ -48,7 +48,8 @@ module sar_cal_tb;
     // The trip point moves with the code as (code - 16 - half/2) LSB, and
     // comp is high while that trip lies below the channel offset. A pipeline
     // of up to three stages stands for a discriminator that settles late but
-    // within the four settle cycles.
+    // before the falling edge that samples it, three and a half cycles after
+    // the code changed.
     real        offset_mv;
     int         latency;
     logic       upset;
