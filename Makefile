@@ -7,9 +7,10 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt_1v80_27C
 JOBS     ?= $(shell nproc)
 IVERILOG ?= iverilog
+PYTHON_EXE ?= python3
 BENCHES  := pulse noise loop channel calibration disc
 
-.PHONY: all test unit logic signoff pending $(BENCHES) crossings clean
+.PHONY: all test unit logic layout signoff pending $(BENCHES) crossings clean
 
 all: build/sar_cal.vvp
 
@@ -26,6 +27,12 @@ build/sar_cal_tb.vvp: rtl/sar_cal.sv tb/sar_cal_tb.sv
 
 logic: build/sar_cal_tb.vvp
 	vvp -n $<
+
+# ----------------------------------------------------------------------------
+# Layout of the amplifier and the discriminator
+# ----------------------------------------------------------------------------
+layout:
+	$(PYTHON_EXE) layout/core.py build/layout
 
 # ----------------------------------------------------------------------------
 # Benches at one corner
@@ -57,12 +64,12 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
 
-signoff: build/sar_cal.vvp pending
+signoff: build/sar_cal.vvp layout pending
 	@for config in $(CONFIGS); do \
 	    signoff run $$config -j $(JOBS) || exit $$?; \
 	done
 
-test: unit logic signoff
+test: unit logic layout signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,454 @@
+# ============================================================================
+# core.py                  layout of the amplifier and the discriminator
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+# One line a device, as in circuits/csa.spice and circuits/disc.spice. W and
+# L in um; fingers split W into parallel gates of W/fingers, which LVS merges.
+# Terminals are drain, gate, source, body.
+
+CSA = {
+    #  name     model         W     L     fingers  drain    gate    source  body
+    "M1":   ("nfet_01v8",     8,    1,    2,  ("n1",    "in",    "vss",   "vss")),
+    "M2":   ("nfet_01v8",     4,    0.5,  1,  ("drain", "vcasn", "n1",    "vss")),
+    "M3":   ("pfet_01v8",     4,    0.5,  1,  ("drain", "vcasp", "n2",    "vdd")),
+    "M4a":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
+    "M4b":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
+    "M4c":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
+    "M4d":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
+    "M4e":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
+    "M4f":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
+    "Mf":   ("nfet_01v8",     0.42, 0.5,  1,  ("out",   "vgf",   "in",    "vss")),
+    "Mra":  ("nfet_01v8",     0.84, 0.15, 1,  ("out",   "rst",   "mid",   "vss")),
+    "Mrb":  ("nfet_01v8",     0.84, 0.15, 1,  ("mid",   "rst",   "in",    "vss")),
+    "Mrd":  ("nfet_01v8",     0.42, 0.15, 1,  ("in",    "rst_n", "in",    "vss")),
+    "Mrm":  ("nfet_01v8",     0.84, 0.15, 1,  ("mid",   "rst_n", "mid",   "vss")),
+    "Min":  ("nfet_01v8",     0.42, 0.15, 1,  ("rst_n", "rst",   "vss",   "vss")),
+    "Mip":  ("pfet_01v8",     0.84, 0.15, 1,  ("rst_n", "rst",   "vdd",   "vdd")),
+}
+
+# MIM plates: W, L, top plate, bottom plate
+CSA_CAPS = {
+    "Cfa":  (2.63, 2.63, "mid", "out"),
+    "Cfb":  (2.63, 2.63, "mid", "in"),
+    "Cgf":  (5,    5,    "vgf", "vdd"),
+}
+
+DISC = {
+    #  name     model            W     L     fingers  drain     gate      source    body
+    "MT1":  ("pfet_01v8",        1,    2,    1,  ("tail",   "vbd",    "vdd",    "vdd")),
+    "MT2":  ("pfet_01v8",        1,    2,    1,  ("tail",   "vbd",    "vdd",    "vdd")),
+    "MT3":  ("pfet_01v8",        1,    2,    1,  ("tail",   "vbd",    "vdd",    "vdd")),
+    "MT4":  ("pfet_01v8",        1,    2,    1,  ("tail",   "vbd",    "vdd",    "vdd")),
+    "MT5":  ("pfet_01v8",        1,    2,    1,  ("tail",   "vbd",    "vdd",    "vdd")),
+    "MT6":  ("pfet_01v8",        1,    2,    1,  ("tail",   "vbd",    "vdd",    "vdd")),
+    "MPA1": ("pfet_01v8_lvt",    5,    2,    1,  ("trim_n", "inp",    "tail",   "tail")),
+    "MPA2": ("pfet_01v8_lvt",    5,    2,    1,  ("trim_n", "inp",    "tail",   "tail")),
+    "MPB1": ("pfet_01v8_lvt",    5,    2,    1,  ("trim_p", "inn",    "tail",   "tail")),
+    "MPB2": ("pfet_01v8_lvt",    5,    2,    1,  ("trim_p", "inn",    "tail",   "tail")),
+    "DP1":  ("pfet_01v8_lvt",    5,    2,    1,  ("tail",   "tail",   "tail",   "tail")),
+    "DP2":  ("pfet_01v8_lvt",    5,    2,    1,  ("tail",   "tail",   "tail",   "tail")),
+    "MDA1": ("nfet_01v8",        1,    2,    1,  ("trim_n", "trim_n", "vss",    "vss")),
+    "MDA2": ("nfet_01v8",        1,    2,    1,  ("trim_n", "trim_n", "vss",    "vss")),
+    "MDA3": ("nfet_01v8",        1,    2,    1,  ("trim_n", "trim_n", "vss",    "vss")),
+    "MDA4": ("nfet_01v8",        1,    2,    1,  ("trim_n", "trim_n", "vss",    "vss")),
+    "MDB1": ("nfet_01v8",        1,    2,    1,  ("trim_p", "trim_p", "vss",    "vss")),
+    "MDB2": ("nfet_01v8",        1,    2,    1,  ("trim_p", "trim_p", "vss",    "vss")),
+    "MDB3": ("nfet_01v8",        1,    2,    1,  ("trim_p", "trim_p", "vss",    "vss")),
+    "MDB4": ("nfet_01v8",        1,    2,    1,  ("trim_p", "trim_p", "vss",    "vss")),
+    "MXA1": ("nfet_01v8",        1,    2,    1,  ("trim_n", "trim_p", "vss",    "vss")),
+    "MXA2": ("nfet_01v8",        1,    2,    1,  ("trim_n", "trim_p", "vss",    "vss")),
+    "MXA3": ("nfet_01v8",        1,    2,    1,  ("trim_n", "trim_p", "vss",    "vss")),
+    "MXB1": ("nfet_01v8",        1,    2,    1,  ("trim_p", "trim_n", "vss",    "vss")),
+    "MXB2": ("nfet_01v8",        1,    2,    1,  ("trim_p", "trim_n", "vss",    "vss")),
+    "MXB3": ("nfet_01v8",        1,    2,    1,  ("trim_p", "trim_n", "vss",    "vss")),
+    "MNA1": ("nfet_01v8",        1,    2,    1,  ("mirror", "trim_n", "vss",    "vss")),
+    "MNA2": ("nfet_01v8",        1,    2,    1,  ("mirror", "trim_n", "vss",    "vss")),
+    "MNA3": ("nfet_01v8",        1,    2,    1,  ("mirror", "trim_n", "vss",    "vss")),
+    "MNB1": ("nfet_01v8",        1,    2,    1,  ("comp",   "trim_p", "vss",    "vss")),
+    "MNB2": ("nfet_01v8",        1,    2,    1,  ("comp",   "trim_p", "vss",    "vss")),
+    "MNB3": ("nfet_01v8",        1,    2,    1,  ("comp",   "trim_p", "vss",    "vss")),
+    "MMA":  ("pfet_01v8",        2,    2,    1,  ("mirror", "mirror", "vdd",    "vdd")),
+    "MMB":  ("pfet_01v8",        2,    2,    1,  ("comp",   "mirror", "vdd",    "vdd")),
+    "MCH":  ("nfet_01v8",        0.42, 0.15, 1,  ("comp",   "comp",   "trim_p", "vss")),
+    "MCL":  ("nfet_01v8",        0.42, 0.5,  1,  ("trim_p", "tail",   "comp",   "vss")),
+    "MS":   ("pfet_01v8",        0.5,  20,   1,  ("starve", "vss",    "vdd",    "vdd")),
+    "MOP":  ("pfet_01v8",        0.42, 0.15, 1,  ("hit",    "comp",   "starve", "vdd")),
+    "MON":  ("nfet_01v8",        1,    0.15, 1,  ("hit",    "comp",   "vss",    "vss")),
+}
+
+# ----------------------------------------------------------------------------
+# Floor plans
+# ----------------------------------------------------------------------------
+# Each cell is an n-channel row under a wiring channel and p-channel wells
+# over it. A name with a trailing "~" is drawn mirrored, source on the right.
+# Tracks are listed from the bottom of each half of the channel; a net in
+# both halves is joined by a column at the left end.
+
+CSA_PLAN = {
+    "nrow":    ["Min", "M2", "M1", "Mrd", "Mrb", "Mrm", "Mra", "Mf"],
+    "wells":   [("vdd", False, ["Mip", "M3", "M4a", "M4b", "M4c", "M4d", "M4e", "M4f"])],
+    "nets_n":  ["in", "vgf", "n1", "vcasn", "rst", "rst_n", "mid", "drain", "out"],
+    "nets_p":  ["rst", "rst_n", "drain", "vcasp", "n2", "vbp", "vdd"],
+    "right":   [],
+    "caps":    ["Cfb", "Cfa", "Cgf"],
+}
+
+# The input pair is ABBA between dummies, in its own well at the tail. hit
+# runs next to vss only, and never beside vbd, tail or the inputs.
+DISC_PLAN = {
+    "nrow":    ["MDA1", "MXA1", "MDB1", "MXB1", "MDA2", "MXA2", "MDB2", "MXB2",
+                "MDA3", "MXA3", "MDB3", "MXB3", "MDA4", "MDB4",
+                "MNA1", "MNA2", "MNA3", "MNB1", "MNB2", "MNB3", "MCH", "MCL", "MON"],
+    "wells":   [("tail", True, ["DP1", "MPA1", "MPB1", "MPB2~", "MPA2~", "DP2~"]),
+                ("vdd", False, ["MT1", "MT2", "MT3", "MT4", "MT5", "MT6",
+                                "MMA", "MMB", "MS", "MOP"])],
+    "nets_n":  ["hit", "vss", "trim_n", "trim_p", "mirror", "comp", "tail"],
+    "nets_p":  ["vss", "hit", "starve", "comp", "mirror", "trim_p", "trim_n",
+                "tail", "inp", "inn", "vbd"],
+    "right":   ["hit", "vss", "comp", "mirror", "tail"],
+    "caps":    [],
+}
+
+PORTS = {
+    "csa":  "in drain out rst vgf vcasn vcasp vbp vdd vss",
+    "disc": "inp inn trim_p trim_n vbd hit vdd vss",
+}
+
+# ----------------------------------------------------------------------------
+# Layers and rules
+# ----------------------------------------------------------------------------
+# GDS numbers of the sky130A layer map; all sizes below are in nm.
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "boundary": (235, 4),
+    "met1_label": (68, 5), "met2_label": (69, 5),
+}
+
+CONTACT     = 170     # licon and mcon
+STUB        = 260     # met1 stub, wide enough for via1's 55 nm
+STUB_PITCH  = 410     # gate stub to drain or source stub
+DIFF_END    = 145     # contact centre to diffusion edge
+HEAD        = 300     # diffusion to gate contact
+DEVICE_GAP  = 340
+TAP_GAP     = 400
+TAP_HEIGHT  = 410
+RAIL        = 480
+TRACK       = 300
+TRACK_PITCH = 500
+CHANNEL_GAP = 650     # diffusion edge to the first track
+MIM_GAP     = 1600    # capm to capm, over Magic's 1.34 um from foreign met3
+PAD         = 520     # met3 landing of a top plate
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+
+def um(value):
+    return int(round(value * 1000 / 5)) * 5
+
+
+class Canvas:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.index = {key: layout.layer(*number) for key, number in LAYER.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.index[layer]).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+    def label(self, layer, x, y, text):
+        self.cell.shapes(self.index[layer]).insert(db.Text(text, db.Trans(x, y)))
+
+    def column(self, layer, x, y0, y1, size, pitch):
+        """As many cuts as fit between y0 and y1, centred."""
+        count = max(1, (y1 - y0 - size) // pitch + 1)
+        start = (y0 + y1) // 2 - ((count - 1) * pitch) // 2
+        return [self.square(layer, x, start + k * pitch, size) or start + k * pitch for k in range(count)]
+
+    def row(self, layer, y, x0, x1, size, pitch):
+        count = max(1, (x1 - x0 - size) // pitch + 1)
+        start = (x0 + x1) // 2 - ((count - 1) * pitch) // 2
+        for k in range(count):
+            self.square(layer, start + k * pitch, y, size)
+
+    def via1(self, x, y):
+        self.square("via", x, y, 150)
+
+
+# ----------------------------------------------------------------------------
+# One transistor
+# ----------------------------------------------------------------------------
+
+
+class Transistor:
+    """A transistor whose gates are contacted on the channel side (side +1 up, -1 down).
+
+    The diffusion's edge towards the channel lies at y = edge. Stubs lists
+    (net, x, y) for every metal1 stub end on the diffusion.
+    """
+
+    def __init__(self, canvas, name, spec, x, edge, side, mirrored):
+        model, width, length, fingers, (drain, gate, source, body) = spec
+        self.name, self.model = name, model
+        w, l = um(width / fingers), um(length)
+        reach = max(l // 2 + 140, STUB_PITCH)
+        contacts = [x + DIFF_END + 2 * reach * k for k in range(fingers + 1)]
+        self.x0, self.x1 = x, contacts[-1] + DIFF_END
+        self.width = self.x1 - self.x0
+        self.depth = w
+        self.stubs, self.gates = [], []
+        far = edge - side * w
+
+        def y(offset):
+            return edge + side * offset
+
+        canvas.box("diff", self.x0, edge, self.x1, far)
+        ends = (source, drain) if not mirrored else (drain, source)
+        for k, cx in enumerate(contacts):
+            net = ends[k % 2]
+            canvas.column("licon", cx, min(edge, far) + 60, max(edge, far) - 60, CONTACT, 340)
+            low, high = min(edge, far) + 60 - 85, max(edge, far) - 60 + 85
+            if high - low < 340:
+                low, high = (low + high) // 2 - 170, (low + high) // 2 + 170
+            canvas.box("li", cx - 85, low, cx + 85, high)
+            cuts = canvas.column("mcon", cx, low, high, CONTACT, 360)
+            self.stubs.append((net, cx, min(cuts) - 85 - 60, max(cuts) + 85 + 60))
+        for k in range(fingers):
+            gx = contacts[k] + reach
+            head = y(HEAD + 85)
+            canvas.box("poly", gx - l // 2, y(HEAD + 170 + 80), gx + l // 2, far - side * 130)
+            canvas.box("poly", gx - 165, y(HEAD - 80), gx + 165, y(HEAD + 170 + 80))
+            canvas.square("licon", gx, head, CONTACT)
+            canvas.box("npc", gx - 185, y(HEAD - 100), gx + 185, y(HEAD + 170 + 100))
+            canvas.box("li", gx - 85, y(HEAD - 85), gx + 85, y(HEAD + 170 + 85))
+            canvas.square("mcon", gx, head, CONTACT)
+            self.gates.append((gate, gx, y(HEAD - 60)))
+
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+
+class Core:
+    def __init__(self, layout, name, devices, plan, caps=None):
+        self.canvas = Canvas(layout, name)
+        self.devices, self.plan, self.caps = devices, plan, caps or {}
+        self.name = name
+        self.links = {}        # net -> list of (x, y) met1 points on the tracks
+
+    # Rows ------------------------------------------------------------------
+
+    def place_row(self, names, x, edge, side):
+        placed = []
+        for entry in names:
+            name = entry.rstrip("~")
+            device = Transistor(self.canvas, name, self.devices[name], x, edge, side, entry.endswith("~"))
+            placed.append(device)
+            x = device.x1 + DEVICE_GAP
+
+        # One implant over the row, so that no gap between devices is narrower than 0.38 um
+        depth = max(device.depth for device in placed)
+        x0, x1 = placed[0].x0, placed[-1].x1
+        implant = "nsdm" if placed[0].model.startswith("nfet") else "psdm"
+        self.canvas.box(implant, x0 - 125, edge + side * 125, x1 + 125, edge - side * (depth + 125))
+        if "lvt" in placed[0].model:
+            self.canvas.box("lvtn", x0 - 180, edge + side * 180, x1 + 180, edge - side * (depth + 180))
+        return placed
+
+    def draw_tap(self, placed, edge, side, net, well, lvt):
+        c = self.canvas
+        depth = max(device.depth for device in placed)
+        x0, x1 = placed[0].x0, placed[-1].x1
+        centre = edge - side * (depth + TAP_GAP + TAP_HEIGHT // 2)
+        c.box("tap", x0, centre - TAP_HEIGHT // 2, x1, centre + TAP_HEIGHT // 2)
+        c.row("licon", centre, x0 + 100, x1 - 100, CONTACT, 340)
+        c.box("li", x0, centre - 85, x1, centre + 85)
+        c.row("mcon", centre, x0 + 100, x1 - 100, CONTACT, 360)
+        c.box("met1", x0, centre - RAIL // 2, x1, centre + RAIL // 2)
+        c.box("psdm" if not well else "nsdm", x0 - 125, centre - TAP_HEIGHT // 2 - 125,
+              x1 + 125, centre + TAP_HEIGHT // 2 + 125)
+        if well:
+            c.box("nwell", x0 - 180 - 125, centre - side * (TAP_HEIGHT // 2 + 180),
+                  x1 + 180 + 125, edge + side * 180)
+        return centre, (x0, x1)
+
+    def route(self, placed, side, rail_net, rail_y, tracks):
+        """Metal1 stubs from every contact to its net's track, and to the rail."""
+        c = self.canvas
+        for device in placed:
+            for net, x, low, high in device.stubs:
+                ends = [low, high]
+                if net == rail_net:
+                    ends.append(rail_y)
+                if net in tracks:
+                    ends.append(tracks[net] + side * 160)
+                    c.via1(x, tracks[net])
+                    self.connect(net, x, tracks[net])
+                elif net != rail_net:
+                    sys.exit(f"{self.name}: {device.name} needs a track for {net}")
+                c.box("met1", x - STUB // 2, min(ends), x + STUB // 2, max(ends))
+            for net, x, start in device.gates:
+                if net not in tracks:
+                    sys.exit(f"{self.name}: {device.name} needs a track for its gate {net}")
+                c.box("met1", x - STUB // 2, start, x + STUB // 2, tracks[net] + side * 160)
+                c.via1(x, tracks[net])
+                self.connect(net, x, tracks[net])
+
+    def connect(self, net, x, y):
+        self.links.setdefault((net, y), []).append(x)
+
+    # MIM plates ------------------------------------------------------------
+
+    def mim(self, x0, y0, width, length, top, bottom, tracks_low, tracks_high, pad_x):
+        """One plate with its bottom tab and its top strap to a landing at pad_x."""
+        c = self.canvas
+        w, l = um(width), um(length)
+        x1, y1 = x0 + w, y0 + l
+        c.box("capm", x0, y0, x1, y1)
+        c.box("met3", x0 - 140, y0 - 140, x1 + 140, y1 + 140)
+        c.box("met4", x0, y0, x1, y1)
+        for vx in self.grid(x0 + 140, x1 - 140):
+            for vy in self.grid(y0 + 140, y1 - 140):
+                c.square("via3", vx, vy, 200)
+        # Bottom plate tab into the channel
+        tx = (x0 + x1) // 2
+        ty = tracks_low[bottom] if bottom in tracks_low else tracks_high[bottom]
+        edge = y1 + 140 if ty > y1 else y0 - 140
+        c.box("met3", tx - 200, edge, tx + 200, ty + (200 if ty > y1 else -200))
+        c.square("via2", tx, ty, 200)
+        self.connect(bottom, tx, ty)
+        # Top plate strap to its landing
+        py = tracks_low[top] if top in tracks_low else tracks_high[top]
+        sy = (y0 + y1) // 2
+        c.box("met4", x1 - 200, sy - 200, pad_x + 200, sy + 200)
+        c.box("met4", pad_x - 200, sy, pad_x + 200, py)
+        c.box("met4", pad_x - PAD // 2, py - PAD // 2, pad_x + PAD // 2, py + PAD // 2)
+        c.square("via3", pad_x, py, 200)
+        c.box("met3", pad_x - PAD // 2, py - PAD // 2, pad_x + PAD // 2, py + PAD // 2)
+        c.square("via2", pad_x, py, 200)
+        self.connect(top, pad_x, py)
+
+    @staticmethod
+    def grid(low, high):
+        count = max(1, (high - low - 200) // 400 + 1)
+        start = (low + high) // 2 - ((count - 1) * 400) // 2
+        return [start + k * 400 for k in range(count)]
+
+    # Whole cell ------------------------------------------------------------
+
+    def draw(self):
+        c, plan = self.canvas, self.plan
+        shared = [net for net in plan["nets_n"] if net in plan["nets_p"]]
+        x_start = len([net for net in shared if net not in plan["right"]]) * TRACK_PITCH + 600
+
+        # n-channel row, channel above
+        nrow = self.place_row(plan["nrow"], x_start, 0, +1)
+        ndepth = max(device.depth for device in nrow)
+        n_rail, _ = self.draw_tap(nrow, 0, +1, "vss", False, False)
+        low_base = CHANNEL_GAP
+        tracks_low = {net: low_base + k * TRACK_PITCH for k, net in enumerate(plan["nets_n"])}
+        high_base = low_base + len(plan["nets_n"]) * TRACK_PITCH + 100
+        tracks_high = {net: high_base + k * TRACK_PITCH for k, net in enumerate(plan["nets_p"])}
+        p_edge = high_base + (len(plan["nets_p"]) - 1) * TRACK_PITCH + CHANNEL_GAP
+
+        # p-channel wells, channel below
+        x = x_start
+        wells = []
+        for net, lvt, names in plan["wells"]:
+            placed = self.place_row(names, x, p_edge, -1)
+            rail_y, span = self.draw_tap(placed, p_edge, -1, net, True, lvt)
+            wells.append((net, placed, rail_y, span))
+            x = placed[-1].x1 + 1270 + 2 * 305 + 200
+
+        self.route(nrow, +1, "vss", n_rail, tracks_low)
+        for net, placed, rail_y, _ in wells:
+            self.route(placed, -1, net, rail_y, tracks_high)
+
+        # MIM plates right of the rows
+        right = max(nrow[-1].x1, wells[-1][1][-1].x1) + 1000
+        if plan["caps"]:
+            self.draw_caps(right, p_edge, tracks_low, tracks_high)
+
+        # Columns joining the two halves, at the left or right end
+        left = [net for net in shared if net not in plan["right"]]
+        far_right = max(x for (_, _), xs in self.links.items() for x in xs) + 600
+        for net in shared:
+            if net in left:
+                cx = 300 + left.index(net) * TRACK_PITCH
+            else:
+                cx = far_right + plan["right"].index(net) * TRACK_PITCH
+            c.box("met1", cx - STUB // 2, tracks_low[net] - 160, cx + STUB // 2, tracks_high[net] + 160)
+            c.via1(cx, tracks_low[net])
+            c.via1(cx, tracks_high[net])
+            self.connect(net, cx, tracks_low[net])
+            self.connect(net, cx, tracks_high[net])
+
+        # Tracks, each between its outermost connections
+        for (net, y), xs in self.links.items():
+            c.box("met2", min(xs) - 200, y - TRACK // 2, max(xs) + 200, y + TRACK // 2)
+
+        # Port labels
+        for port in PORTS[self.name].split():
+            if port in tracks_low or port in tracks_high:
+                y = tracks_low.get(port, tracks_high.get(port))
+                xs = self.links[(port, y)]
+                c.label("met2_label", (min(xs) + max(xs)) // 2, y, port)
+            elif port == "vss":
+                c.label("met1_label", (nrow[0].x0 + nrow[-1].x1) // 2, n_rail, port)
+            else:
+                net, placed, rail_y, span = next(well for well in wells if well[0] == port)
+                c.label("met1_label", (span[0] + span[1]) // 2, rail_y, port)
+
+        box = c.cell.bbox()
+        c.box("boundary", box.left, box.bottom, box.right, box.top)
+
+    def draw_caps(self, right, p_edge, tracks_low, tracks_high):
+        """Cf's two plates side by side beside the n-channel row, Cgf beside the wells, landings further right."""
+        first, second, decoupling = (self.caps[name] for name in self.plan["caps"])
+        pair_y = -TAP_GAP - um(first[1])
+        span = max(um(first[0]) + MIM_GAP + um(second[0]), um(decoupling[0]))
+        pad_x = right + span + 1340 + 140 + PAD // 2
+        self.mim(right, pair_y, *first, tracks_low, tracks_high, pad_x)
+        self.mim(right + um(first[0]) + MIM_GAP, pair_y, *second, tracks_low, tracks_high, pad_x)
+        self.mim(right, p_edge + TAP_GAP, *decoupling, tracks_low, tracks_high, pad_x + PAD + 500)
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+
+def write(name, devices, plan, caps, folder):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    core = Core(layout, name, devices, plan, caps)
+    core.draw()
+    layout.write(str(folder / f"{name}.gds"))
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
+    folder.mkdir(parents=True, exist_ok=True)
+    write("csa", CSA, CSA_PLAN, CSA_CAPS, folder)
+    write("disc", DISC, DISC_PLAN, None, folder)
+
+
+if __name__ == "__main__":
+    main()
