@@ -87,34 +87,48 @@ DISC = {
 # ----------------------------------------------------------------------------
 # Floor plans
 # ----------------------------------------------------------------------------
-# Each cell is an n-channel row under a wiring channel and p-channel wells
-# over it. A name with a trailing "~" is drawn mirrored, source on the right.
-# Tracks are listed from the bottom of each half of the channel; a net in
-# both halves is joined by a column at the left end.
+# Each cell is a bottom row facing up and a top row facing down, with the
+# wiring channel between them. A row holds groups of devices on one tap,
+# named by the net of that tap. "A+B" draws parallel units as fingers of one
+# device, a trailing "~" mirrors a device (source on the right).
+#
+# The channel holds one metal2 track a net: bottom-row nets, nets that both
+# rows reach, top-row nets, listed from the bottom ("" leaves a track
+# free). A net with tracks on both sides is joined by a metal1 column at the
+# left end, or at the right end if listed in right. A device in ties also
+# takes its tap net to that net's track. spread, in nm, moves a device's
+# contacts away from its gates.
 
 CSA_PLAN = {
-    "nrow":    ["Min", "M2", "M1", "Mrd", "Mrb", "Mrm", "Mra", "Mf"],
-    "wells":   [("vdd", False, ["Mip", "M3", "M4a", "M4b", "M4c", "M4d", "M4e", "M4f"])],
-    "nets_n":  ["in", "vgf", "n1", "vcasn", "rst", "rst_n", "mid", "drain", "out"],
-    "nets_p":  ["rst", "rst_n", "drain", "vcasp", "n2", "vbp", "vdd"],
-    "right":   [],
-    "caps":    ["Cfb", "Cfa", "Cgf"],
+    "bottom":   [("vss", ["Min", "M2", "M1", "Mrd", "Mrb", "Mrm", "Mra", "Mf"])],
+    "top":      [("vdd", ["Mip", "M3", "M4a+M4b+M4c+M4d+M4e+M4f"])],
+    "nets_n":   ["in", "vgf", "n1", "vcasn", "rst", "rst_n", "mid", "drain", "out"],
+    "nets_mid": [],
+    "nets_p":   ["rst", "rst_n", "drain", "vcasp", "n2", "vbp", "vdd"],
+    "right":    [],
+    "ties":     ["Mip"],
+    "caps":     ["Cfb", "Cfa", "Cgf"],
 }
 
-# The input pair is ABBA between dummies, in its own well at the tail. hit
-# runs next to vss only, and never beside vbd, tail or the inputs.
+# The input pair is ABBA between dummies, in its own well at the tail. The
+# second stage and the output inverter sit together at the bottom right,
+# with their p-channel devices in a well of their own, because every fF on
+# comp slows the discriminator by about 5 %. Their contacts keep 0.3 um
+# from the gates, which takes a sixth off the comp to trim_p coupling.
 DISC_PLAN = {
-    "nrow":    ["MDA1", "MXA1", "MDB1", "MXB1", "MDA2", "MXA2", "MDB2", "MXB2",
-                "MDA3", "MXA3", "MDB3", "MXB3", "MDA4", "MDB4",
-                "MNA1", "MNA2", "MNA3", "MNB1", "MNB2", "MNB3", "MCH", "MCL", "MON"],
-    "wells":   [("tail", True, ["DP1", "MPA1", "MPB1", "MPB2~", "MPA2~", "DP2~"]),
-                ("vdd", False, ["MT1", "MT2", "MT3", "MT4", "MT5", "MT6",
-                                "MMA", "MMB", "MS", "MOP"])],
-    "nets_n":  ["hit", "vss", "trim_n", "trim_p", "mirror", "comp", "tail"],
-    "nets_p":  ["vss", "hit", "starve", "comp", "mirror", "trim_p", "trim_n",
-                "tail", "inp", "inn", "vbd"],
-    "right":   ["hit", "vss", "comp", "mirror", "tail"],
-    "caps":    [],
+    "bottom":   [("vss", ["MDA1", "MXA1", "MDB1", "MXB1", "MDA2", "MXA2", "MDB2", "MXB2",
+                          "MDA3", "MXA3", "MDB3", "MXB3", "MDA4", "MDB4",
+                          "MNA1+MNA2+MNA3", "MNB1+MNB2+MNB3", "MCH", "MCL", "MON"]),
+                 ("vdd", ["MOP", "MMB", "MMA"])],
+    "top":      [("tail", ["DP1", "MPA1", "MPB1", "MPB2~", "MPA2~", "DP2~"]),
+                 ("vdd", ["MT1+MT2+MT3+MT4+MT5+MT6", "MS"])],
+    "nets_n":   ["comp", "", "vss", "mirror", "hit", "starve", "vdd", "tail", "trim_p", ""],
+    "nets_mid": ["trim_n"],
+    "nets_p":   ["", "trim_p", "vss", "starve", "tail", "vdd", "vbd", "inn", "inp"],
+    "right":    ["vss", "starve", "vdd", "tail"],
+    "ties":     ["MON", "MMA", "MS", "DP1", "DP2"],
+    "spread":   {"MNB1": 250, "MCH": 250},
+    "caps":     [],
 }
 
 PORTS = {
@@ -179,7 +193,10 @@ class Canvas:
         """As many cuts as fit between y0 and y1, centred."""
         count = max(1, (y1 - y0 - size) // pitch + 1)
         start = (y0 + y1) // 2 - ((count - 1) * pitch) // 2
-        return [self.square(layer, x, start + k * pitch, size) or start + k * pitch for k in range(count)]
+        centres = [start + k * pitch for k in range(count)]
+        for y in centres:
+            self.square(layer, x, y, size)
+        return centres
 
     def row(self, layer, y, x0, x1, size, pitch):
         count = max(1, (x1 - x0 - size) // pitch + 1)
@@ -197,17 +214,18 @@ class Canvas:
 
 
 class Transistor:
-    """A transistor whose gates are contacted on the channel side (side +1 up, -1 down).
+    """One transistor, gates contacted on the channel side (side +1 up, -1 down) of the diffusion edge.
 
-    The diffusion's edge towards the channel lies at y = edge. Stubs lists
-    (net, x, y) for every metal1 stub end on the diffusion.
+    stubs holds (net, x, low, high) of the metal1 over each source and drain
+    column, gates (net, x, y) where each gate's metal1 starts. spread moves
+    the contacts further from the gates.
     """
 
-    def __init__(self, canvas, name, spec, x, edge, side, mirrored):
+    def __init__(self, canvas, name, spec, x, edge, side, mirrored, spread=0):
         model, width, length, fingers, (drain, gate, source, body) = spec
         self.name, self.model = name, model
         w, l = um(width / fingers), um(length)
-        reach = max(l // 2 + 140, STUB_PITCH)
+        reach = max(l // 2 + 140, STUB_PITCH) + spread
         contacts = [x + DIFF_END + 2 * reach * k for k in range(fingers + 1)]
         self.x0, self.x1 = x, contacts[-1] + DIFF_END
         self.width = self.x1 - self.x0
@@ -251,15 +269,24 @@ class Core:
         self.canvas = Canvas(layout, name)
         self.devices, self.plan, self.caps = devices, plan, caps or {}
         self.name = name
-        self.links = {}        # net -> list of (x, y) met1 points on the tracks
+        self.links = {}        # (net, track y) -> x of every via on that track
+        self.wires = []        # (net, box) of every metal1 wire in the channel
 
     # Rows ------------------------------------------------------------------
 
     def place_row(self, names, x, edge, side):
         placed = []
         for entry in names:
-            name = entry.rstrip("~")
-            device = Transistor(self.canvas, name, self.devices[name], x, edge, side, entry.endswith("~"))
+            if entry.startswith("+"):
+                x += um(float(entry[1:]))
+                continue
+            names = entry.rstrip("~").split("+")
+            model, width, length, fingers, terminals = self.devices[names[0]]
+            if any(self.devices[name] != self.devices[names[0]] for name in names):
+                sys.exit(f"{self.name}: {entry} joins devices that differ")
+            spec = (model, width * len(names), length, fingers * len(names), terminals)
+            spread = self.plan.get("spread", {}).get(names[0], 0)
+            device = Transistor(self.canvas, names[0], spec, x, edge, side, entry.endswith("~"), spread)
             placed.append(device)
             x = device.x1 + DEVICE_GAP
 
@@ -272,7 +299,7 @@ class Core:
             self.canvas.box("lvtn", x0 - 180, edge + side * 180, x1 + 180, edge - side * (depth + 180))
         return placed
 
-    def draw_tap(self, placed, edge, side, net, well, lvt):
+    def draw_tap(self, placed, edge, side, well):
         c = self.canvas
         depth = max(device.depth for device in placed)
         x0, x1 = placed[0].x0, placed[-1].x1
@@ -282,42 +309,53 @@ class Core:
         c.box("li", x0, centre - 85, x1, centre + 85)
         c.row("mcon", centre, x0 + 100, x1 - 100, CONTACT, 360)
         c.box("met1", x0, centre - RAIL // 2, x1, centre + RAIL // 2)
-        c.box("psdm" if not well else "nsdm", x0 - 125, centre - TAP_HEIGHT // 2 - 125,
+        c.box("nsdm" if well else "psdm", x0 - 125, centre - TAP_HEIGHT // 2 - 125,
               x1 + 125, centre + TAP_HEIGHT // 2 + 125)
         if well:
-            c.box("nwell", x0 - 180 - 125, centre - side * (TAP_HEIGHT // 2 + 180),
-                  x1 + 180 + 125, edge + side * 180)
+            c.box("nwell", x0 - 305, centre - side * (TAP_HEIGHT // 2 + 180), x1 + 305, edge + side * 180)
         return centre, (x0, x1)
 
+    # Wiring ----------------------------------------------------------------
+
+    def wire(self, net, x, y0, y1):
+        box = db.Box(x - STUB // 2, min(y0, y1), x + STUB // 2, max(y0, y1))
+        self.canvas.cell.shapes(self.canvas.index["met1"]).insert(box)
+        self.wires.append((net, box))
+
+    def via(self, net, x, y):
+        self.canvas.via1(x, y)
+        self.links.setdefault((net, y), []).append(x)
+
     def route(self, placed, side, rail_net, rail_y, tracks):
-        """Metal1 stubs from every contact to its net's track, and to the rail."""
-        c = self.canvas
+        """Metal1 from every contact to its net's track, and to the rail."""
         for device in placed:
             for net, x, low, high in device.stubs:
                 ends = [low, high]
                 if net == rail_net:
                     ends.append(rail_y)
-                if net in tracks:
+                if net in tracks and (net != rail_net or device.name in self.plan["ties"]):
                     ends.append(tracks[net] + side * 160)
-                    c.via1(x, tracks[net])
-                    self.connect(net, x, tracks[net])
+                    self.via(net, x, tracks[net])
                 elif net != rail_net:
                     sys.exit(f"{self.name}: {device.name} needs a track for {net}")
-                c.box("met1", x - STUB // 2, min(ends), x + STUB // 2, max(ends))
+                self.wire(net, x, min(ends), max(ends))
             for net, x, start in device.gates:
                 if net not in tracks:
                     sys.exit(f"{self.name}: {device.name} needs a track for its gate {net}")
-                c.box("met1", x - STUB // 2, start, x + STUB // 2, tracks[net] + side * 160)
-                c.via1(x, tracks[net])
-                self.connect(net, x, tracks[net])
+                self.wire(net, x, start, tracks[net] + side * 160)
+                self.via(net, x, tracks[net])
 
-    def connect(self, net, x, y):
-        self.links.setdefault((net, y), []).append(x)
+    def check_wires(self):
+        """Metal1 of two nets closer than 0.14 um means the floor plan needs another order."""
+        for k, (net, box) in enumerate(self.wires):
+            for other, neighbour in self.wires[k + 1:]:
+                if net != other and box.enlarged(139, 139).overlaps(neighbour):
+                    sys.exit(f"{self.name}: {net} and {other} meet at {box.center()}; reorder the rows")
 
     # MIM plates ------------------------------------------------------------
 
-    def mim(self, x0, y0, width, length, top, bottom, tracks_low, tracks_high, pad_x):
-        """One plate with its bottom tab and its top strap to a landing at pad_x."""
+    def mim(self, x0, y0, width, length, top, bottom, pad_x):
+        """One plate with its bottom tab into the channel and its top strap to a landing at pad_x."""
         c = self.canvas
         w, l = um(width), um(length)
         x1, y1 = x0 + w, y0 + l
@@ -327,23 +365,23 @@ class Core:
         for vx in self.grid(x0 + 140, x1 - 140):
             for vy in self.grid(y0 + 140, y1 - 140):
                 c.square("via3", vx, vy, 200)
-        # Bottom plate tab into the channel
-        tx = (x0 + x1) // 2
-        ty = tracks_low[bottom] if bottom in tracks_low else tracks_high[bottom]
+
+        # Bottom plate
+        tx, ty = (x0 + x1) // 2, self.any_track(bottom)
         edge = y1 + 140 if ty > y1 else y0 - 140
         c.box("met3", tx - 200, edge, tx + 200, ty + (200 if ty > y1 else -200))
         c.square("via2", tx, ty, 200)
-        self.connect(bottom, tx, ty)
-        # Top plate strap to its landing
-        py = tracks_low[top] if top in tracks_low else tracks_high[top]
-        sy = (y0 + y1) // 2
+        self.links.setdefault((bottom, ty), []).append(tx)
+
+        # Top plate
+        py, sy = self.any_track(top), (y0 + y1) // 2
         c.box("met4", x1 - 200, sy - 200, pad_x + 200, sy + 200)
         c.box("met4", pad_x - 200, sy, pad_x + 200, py)
         c.box("met4", pad_x - PAD // 2, py - PAD // 2, pad_x + PAD // 2, py + PAD // 2)
         c.square("via3", pad_x, py, 200)
         c.box("met3", pad_x - PAD // 2, py - PAD // 2, pad_x + PAD // 2, py + PAD // 2)
         c.square("via2", pad_x, py, 200)
-        self.connect(top, pad_x, py)
+        self.links.setdefault((top, py), []).append(pad_x)
 
     @staticmethod
     def grid(low, high):
@@ -351,83 +389,83 @@ class Core:
         start = (low + high) // 2 - ((count - 1) * 400) // 2
         return [start + k * 400 for k in range(count)]
 
-    # Whole cell ------------------------------------------------------------
+    def any_track(self, net):
+        return self.tracks_n.get(net, self.tracks_p.get(net))
 
-    def draw(self):
-        c, plan = self.canvas, self.plan
-        shared = [net for net in plan["nets_n"] if net in plan["nets_p"]]
-        x_start = len([net for net in shared if net not in plan["right"]]) * TRACK_PITCH + 600
-
-        # n-channel row, channel above
-        nrow = self.place_row(plan["nrow"], x_start, 0, +1)
-        ndepth = max(device.depth for device in nrow)
-        n_rail, _ = self.draw_tap(nrow, 0, +1, "vss", False, False)
-        low_base = CHANNEL_GAP
-        tracks_low = {net: low_base + k * TRACK_PITCH for k, net in enumerate(plan["nets_n"])}
-        high_base = low_base + len(plan["nets_n"]) * TRACK_PITCH + 100
-        tracks_high = {net: high_base + k * TRACK_PITCH for k, net in enumerate(plan["nets_p"])}
-        p_edge = high_base + (len(plan["nets_p"]) - 1) * TRACK_PITCH + CHANNEL_GAP
-
-        # p-channel wells, channel below
-        x = x_start
-        wells = []
-        for net, lvt, names in plan["wells"]:
-            placed = self.place_row(names, x, p_edge, -1)
-            rail_y, span = self.draw_tap(placed, p_edge, -1, net, True, lvt)
-            wells.append((net, placed, rail_y, span))
-            x = placed[-1].x1 + 1270 + 2 * 305 + 200
-
-        self.route(nrow, +1, "vss", n_rail, tracks_low)
-        for net, placed, rail_y, _ in wells:
-            self.route(placed, -1, net, rail_y, tracks_high)
-
-        # MIM plates right of the rows
-        right = max(nrow[-1].x1, wells[-1][1][-1].x1) + 1000
-        if plan["caps"]:
-            self.draw_caps(right, p_edge, tracks_low, tracks_high)
-
-        # Columns joining the two halves, at the left or right end
-        left = [net for net in shared if net not in plan["right"]]
-        far_right = max(x for (_, _), xs in self.links.items() for x in xs) + 600
-        for net in shared:
-            if net in left:
-                cx = 300 + left.index(net) * TRACK_PITCH
-            else:
-                cx = far_right + plan["right"].index(net) * TRACK_PITCH
-            c.box("met1", cx - STUB // 2, tracks_low[net] - 160, cx + STUB // 2, tracks_high[net] + 160)
-            c.via1(cx, tracks_low[net])
-            c.via1(cx, tracks_high[net])
-            self.connect(net, cx, tracks_low[net])
-            self.connect(net, cx, tracks_high[net])
-
-        # Tracks, each between its outermost connections
-        for (net, y), xs in self.links.items():
-            c.box("met2", min(xs) - 200, y - TRACK // 2, max(xs) + 200, y + TRACK // 2)
-
-        # Port labels
-        for port in PORTS[self.name].split():
-            if port in tracks_low or port in tracks_high:
-                y = tracks_low.get(port, tracks_high.get(port))
-                xs = self.links[(port, y)]
-                c.label("met2_label", (min(xs) + max(xs)) // 2, y, port)
-            elif port == "vss":
-                c.label("met1_label", (nrow[0].x0 + nrow[-1].x1) // 2, n_rail, port)
-            else:
-                net, placed, rail_y, span = next(well for well in wells if well[0] == port)
-                c.label("met1_label", (span[0] + span[1]) // 2, rail_y, port)
-
-        box = c.cell.bbox()
-        c.box("boundary", box.left, box.bottom, box.right, box.top)
-
-    def draw_caps(self, right, p_edge, tracks_low, tracks_high):
+    def draw_caps(self, right, p_edge):
         """Cf's two plates side by side beside the n-channel row, Cgf beside the wells, landings further right."""
         first, second, decoupling = (self.caps[name] for name in self.plan["caps"])
         pair_y = -TAP_GAP - um(first[1])
         span = max(um(first[0]) + MIM_GAP + um(second[0]), um(decoupling[0]))
         pad_x = right + span + 1340 + 140 + PAD // 2
-        self.mim(right, pair_y, *first, tracks_low, tracks_high, pad_x)
-        self.mim(right + um(first[0]) + MIM_GAP, pair_y, *second, tracks_low, tracks_high, pad_x)
-        self.mim(right, p_edge + TAP_GAP, *decoupling, tracks_low, tracks_high, pad_x + PAD + 500)
+        self.mim(right, pair_y, *first, pad_x)
+        self.mim(right + um(first[0]) + MIM_GAP, pair_y, *second, pad_x)
+        self.mim(right, p_edge + TAP_GAP, *decoupling, pad_x + PAD + 500)
+
+    # Whole cell ------------------------------------------------------------
+
+    def draw_row(self, groups, x, edge, side, tracks):
+        """Groups of devices left to right, each on its own tap; returns (net, rail y, x span) a group."""
+        rails = []
+        for net, names in groups:
+            placed = self.place_row(names, x, edge, side)
+            well = placed[0].model.startswith("pfet")
+            rail_y, span = self.draw_tap(placed, edge, side, well)
+            self.route(placed, side, net, rail_y, tracks)
+            rails.append((net, rail_y, span))
+            x = span[1] + 1270 + 2 * 305 + 200
+        return rails
+
+    def draw(self):
+        c, plan = self.canvas, self.plan
+
+        # Tracks from the bottom: bottom row's, both rows', top row's
+        order = plan["nets_n"] + plan["nets_mid"] + plan["nets_p"]
+        low, mid = len(plan["nets_n"]), len(plan["nets_n"]) + len(plan["nets_mid"])
+        self.tracks_n = {net: CHANNEL_GAP + k * TRACK_PITCH for k, net in enumerate(order[:mid]) if net}
+        self.tracks_p = {net: CHANNEL_GAP + k * TRACK_PITCH for k, net in enumerate(order) if net and k >= low}
+        p_edge = CHANNEL_GAP + (len(order) - 1) * TRACK_PITCH + CHANNEL_GAP
+        shared = [net for net in plan["nets_n"] if net and net in plan["nets_p"]]
+        left = [net for net in shared if net not in plan["right"]]
+        x_start = len(left) * TRACK_PITCH + 600
+
+        bottom = self.draw_row(plan["bottom"], x_start, 0, +1, self.tracks_n)
+        top = self.draw_row(plan["top"], x_start, p_edge, -1, self.tracks_p)
+        rails = bottom + top
+
+        # MIM plates right of the rows
+        right = max(span[1] for _, _, span in rails) + 1000
+        if plan["caps"]:
+            self.draw_caps(right, p_edge)
+
+        # Columns joining a net's tracks on both sides, at the left or right end
+        far_right = max(x for xs in self.links.values() for x in xs) + 600
+        for net in shared:
+            if net in left:
+                cx = 300 + left.index(net) * TRACK_PITCH
+            else:
+                cx = far_right + plan["right"].index(net) * TRACK_PITCH
+            self.wire(net, cx, self.tracks_n[net] - 160, self.tracks_p[net] + 160)
+            self.via(net, cx, self.tracks_n[net])
+            self.via(net, cx, self.tracks_p[net])
+        self.check_wires()
+
+        # Tracks, each between its outermost vias
+        for (net, y), xs in self.links.items():
+            c.box("met2", min(xs) - 200, y - TRACK // 2, max(xs) + 200, y + TRACK // 2)
+
+        # Port labels
+        for port in PORTS[self.name].split():
+            track = self.any_track(port)
+            if track is not None:
+                xs = self.links[(port, track)]
+                c.label("met2_label", (min(xs) + max(xs)) // 2, track, port)
+            else:
+                _, rail_y, span = next(rail for rail in rails if rail[0] == port)
+                c.label("met1_label", (span[0] + span[1]) // 2, rail_y, port)
+
+        box = c.cell.bbox()
+        c.box("boundary", box.left, box.bottom, box.right, box.top)
 
 
 # ----------------------------------------------------------------------------
