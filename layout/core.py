@@ -16,7 +16,7 @@ import klayout.db as db
 
 CSA = {
     #  name     model         W     L     fingers  drain    gate    source  body
-    "M1":   ("nfet_01v8",     8,    1,    2,  ("n1",    "in",    "vss",   "vss")),
+    "M1":   ("nfet_01v8",     8,    1,    1,  ("n1",    "in",    "vss",   "vss")),
     "M2":   ("nfet_01v8",     4,    0.5,  1,  ("drain", "vcasn", "n1",    "vss")),
     "M3":   ("pfet_01v8",     4,    0.5,  1,  ("drain", "vcasp", "n2",    "vdd")),
     "M4a":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
@@ -99,12 +99,14 @@ DISC = {
 # takes its tap net to that net's track. spread, in nm, moves a device's
 # contacts away from its gates.
 
+# drain is the one net that both rows reach, so M2 and M3 meet on a short
+# track. in and out keep seven tracks apart.
 CSA_PLAN = {
-    "bottom":   [("vss", ["Min", "M2", "M1", "Mrd", "Mrb", "Mrm", "Mra", "Mf"])],
+    "bottom":   [("vss", ["M1", "M2", "Mrd", "Mrb", "Mrm", "Min", "Mra", "Mf"])],
     "top":      [("vdd", ["Mip", "M3", "M4a+M4b+M4c+M4d+M4e+M4f"])],
-    "nets_n":   ["in", "vgf", "n1", "vcasn", "rst", "rst_n", "mid", "drain", "out"],
-    "nets_mid": [],
-    "nets_p":   ["rst", "rst_n", "drain", "vcasp", "n2", "vbp", "vdd"],
+    "nets_n":   ["in", "n1", "vgf", "vcasn", "rst", "rst_n", "mid", "out"],
+    "nets_mid": ["drain"],
+    "nets_p":   ["rst", "rst_n", "vcasp", "n2", "vbp", "vdd"],
     "right":    [],
     "ties":     ["Mip"],
     "caps":     ["Cfb", "Cfa", "Cgf"],
@@ -112,9 +114,10 @@ CSA_PLAN = {
 
 # The input pair is ABBA between dummies, in its own well at the tail. The
 # second stage and the output inverter sit together at the bottom right,
-# with their p-channel devices in a well of their own, because every fF on
-# comp slows the discriminator by about 5 %. Their contacts keep 0.3 um
-# from the gates, which takes a sixth off the comp to trim_p coupling.
+# with their p-channel devices in a well of their own. comp is the slowest
+# node of the discriminator, and its coupling to trim_p is multiplied by
+# the second stage's gain. The contacts of these devices and of the pair
+# keep 0.3 um from their gates, which takes a sixth off that coupling.
 DISC_PLAN = {
     "bottom":   [("vss", ["MDA1", "MXA1", "MDB1", "MXB1", "MDA2", "MXA2", "MDB2", "MXB2",
                           "MDA3", "MXA3", "MDB3", "MXB3", "MDA4", "MDB4",
@@ -127,7 +130,8 @@ DISC_PLAN = {
     "nets_p":   ["", "trim_p", "vss", "starve", "tail", "vdd", "vbd", "inn", "inp"],
     "right":    ["vss", "starve", "vdd", "tail"],
     "ties":     ["MON", "MMA", "MS", "DP1", "DP2"],
-    "spread":   {"MNB1": 250, "MCH": 250},
+    "spread":   {"MNB1": 250, "MCH": 250,
+                 "MPA1": 250, "MPA2": 250, "MPB1": 250, "MPB2": 250, "DP1": 250, "DP2": 250},
     "caps":     [],
 }
 
@@ -323,8 +327,11 @@ class Core:
         self.wires.append((net, box))
 
     def via(self, net, x, y):
-        self.canvas.via1(x, y)
-        self.links.setdefault((net, y), []).append(x)
+        """A via onto the track; one close beside another of the net is left out, as check_wires bridges their metal1."""
+        xs = self.links.setdefault((net, y), [])
+        if all(abs(x - other) >= 320 for other in xs):
+            self.canvas.via1(x, y)
+        xs.append(x)
 
     def route(self, placed, side, rail_net, rail_y, tracks):
         """Metal1 from every contact to its net's track, and to the rail."""
@@ -346,16 +353,20 @@ class Core:
                 self.via(net, x, tracks[net])
 
     def check_wires(self):
-        """Metal1 of two nets closer than 0.14 um means the floor plan needs another order."""
+        """Metal1 of two nets must keep 0.14 um; two wires of one net that come closer are bridged."""
         for k, (net, box) in enumerate(self.wires):
             for other, neighbour in self.wires[k + 1:]:
-                if net != other and box.enlarged(139, 139).overlaps(neighbour):
+                if not box.enlarged(139, 139).overlaps(neighbour) or box.touches(neighbour):
+                    continue
+                low, high = max(box.bottom, neighbour.bottom), min(box.top, neighbour.top)
+                if net != other or high <= low:
                     sys.exit(f"{self.name}: {net} and {other} meet at {box.center()}; reorder the rows")
+                self.canvas.box("met1", min(box.right, neighbour.right), low, max(box.left, neighbour.left), high)
 
     # MIM plates ------------------------------------------------------------
 
-    def mim(self, x0, y0, width, length, top, bottom, pad_x):
-        """One plate with its bottom tab into the channel and its top strap to a landing at pad_x."""
+    def mim(self, x0, y0, width, length, top, bottom):
+        """One plate, its top contacts and its bottom tab into the channel; returns the plate's box."""
         c = self.canvas
         w, l = um(width), um(length)
         x1, y1 = x0 + w, y0 + l
@@ -365,23 +376,23 @@ class Core:
         for vx in self.grid(x0 + 140, x1 - 140):
             for vy in self.grid(y0 + 140, y1 - 140):
                 c.square("via3", vx, vy, 200)
-
-        # Bottom plate
         tx, ty = (x0 + x1) // 2, self.any_track(bottom)
         edge = y1 + 140 if ty > y1 else y0 - 140
         c.box("met3", tx - 200, edge, tx + 200, ty + (200 if ty > y1 else -200))
         c.square("via2", tx, ty, 200)
         self.links.setdefault((bottom, ty), []).append(tx)
+        return db.Box(x0, y0, x1, y1)
 
-        # Top plate
-        py, sy = self.any_track(top), (y0 + y1) // 2
-        c.box("met4", x1 - 200, sy - 200, pad_x + 200, sy + 200)
-        c.box("met4", pad_x - 200, sy, pad_x + 200, py)
-        c.box("met4", pad_x - PAD // 2, py - PAD // 2, pad_x + PAD // 2, py + PAD // 2)
-        c.square("via3", pad_x, py, 200)
-        c.box("met3", pad_x - PAD // 2, py - PAD // 2, pad_x + PAD // 2, py + PAD // 2)
-        c.square("via2", pad_x, py, 200)
-        self.links.setdefault((top, py), []).append(pad_x)
+    def landing(self, net, x, y):
+        """Metal4 from (x, y) to the net's track, down to metal2 through a met3 landing."""
+        c = self.canvas
+        track = self.any_track(net)
+        c.box("met4", x - 200, y, x + 200, track)
+        c.box("met4", x - PAD // 2, track - PAD // 2, x + PAD // 2, track + PAD // 2)
+        c.square("via3", x, track, 200)
+        c.box("met3", x - PAD // 2, track - PAD // 2, x + PAD // 2, track + PAD // 2)
+        c.square("via2", x, track, 200)
+        self.links.setdefault((net, track), []).append(x)
 
     @staticmethod
     def grid(low, high):
@@ -392,15 +403,28 @@ class Core:
     def any_track(self, net):
         return self.tracks_n.get(net, self.tracks_p.get(net))
 
-    def draw_caps(self, right, p_edge):
-        """Cf's two plates side by side beside the n-channel row, Cgf beside the wells, landings further right."""
+    def draw_caps(self, bottom_end, top_end, p_edge):
+        """Cf's plates side by side right of the bottom row, Cgf right of the top row.
+
+        The two plates of Cf share one top strap from the middle of the gap
+        between them, so both see the same wiring.
+        """
+        c = self.canvas
         first, second, decoupling = (self.caps[name] for name in self.plan["caps"])
-        pair_y = -TAP_GAP - um(first[1])
-        span = max(um(first[0]) + MIM_GAP + um(second[0]), um(decoupling[0]))
-        pad_x = right + span + 1340 + 140 + PAD // 2
-        self.mim(right, pair_y, *first, pad_x)
-        self.mim(right + um(first[0]) + MIM_GAP, pair_y, *second, pad_x)
-        self.mim(right, p_edge + TAP_GAP, *decoupling, pad_x + PAD + 500)
+        x = bottom_end + 1000
+        y = -TAP_GAP - um(first[1])
+        left = self.mim(x, y, *first)
+        right = self.mim(x + um(first[0]) + MIM_GAP, y, *second)
+        centre = (left.top + left.bottom) // 2
+        c.box("met4", left.right - 200, centre - 200, right.left + 200, centre + 200)
+        self.landing(first[2], (left.right + right.left) // 2, centre)
+
+        x = top_end + 1000
+        plate = self.mim(x, p_edge + TAP_GAP, *decoupling)
+        pad_x = plate.right + 1340 + 140 + PAD // 2
+        centre = (plate.top + plate.bottom) // 2
+        c.box("met4", plate.right - 200, centre - 200, pad_x + 200, centre + 200)
+        self.landing(decoupling[2], pad_x, centre)
 
     # Whole cell ------------------------------------------------------------
 
@@ -434,9 +458,8 @@ class Core:
         rails = bottom + top
 
         # MIM plates right of the rows
-        right = max(span[1] for _, _, span in rails) + 1000
         if plan["caps"]:
-            self.draw_caps(right, p_edge)
+            self.draw_caps(max(span[1] for _, _, span in bottom), max(span[1] for _, _, span in top), p_edge)
 
         # Columns joining a net's tracks on both sides, at the left or right end
         far_right = max(x for xs in self.links.values() for x in xs) + 600
