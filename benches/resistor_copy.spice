@@ -24,7 +24,6 @@ Xrsc   sc vss vss sky130_fd_pr__res_high_po w={rsc_w} l={rsc_l}
 Xdisc  out vth trim_p trim_n vbd hit vdd vss disc
 Xdac   vdd vss vss vss vss vss trim_p trim_n vbt vdd vss trimdac
 Xload  hit vss vss vdd vdd hitbuf sky130_fd_sc_hd__buf_1
-Cw_in  in  vss 2f
 Cw_out out vss 3f
 Cw_vgf vgf vss 5f
 .ends pixel_resistor

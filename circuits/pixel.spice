@@ -15,9 +15,9 @@ Xdisc  out vth trim_p trim_n vbd hit vdd vss                        disc
 Xdac   code4 code3 code2 code1 code0 half trim_p trim_n vbt vdd vss trimdac
 
 * Estimated wire loads
-* csa_out runs a short way to the disc pair, and the bias lines cross the
-* pixel, so each gets a lumped estimate until the drawn blocks replace them.
-Cw_in    in    vss  2f
+* The links between blocks stay estimates: csa_out runs a short way to the
+* disc pair, and the bias lines cross the pixel. The input node lies wholly
+* inside the drawn amplifier, whose extracted netlist carries its wiring.
 Cw_out   out   vss  3f
 Cw_vgf   vgf   vss  5f
 Cw_vbd   vbd   vss  5f
