@@ -10,7 +10,7 @@ IVERILOG ?= iverilog
 PYTHON_EXE ?= python3
 BENCHES  := pulse noise loop channel calibration disc
 
-.PHONY: all test unit logic layout signoff pending $(BENCHES) crossings clean
+.PHONY: all test unit logic layout picture signoff pending $(BENCHES) crossings clean
 
 all: build/sar_cal.vvp
 
@@ -33,6 +33,9 @@ logic: build/sar_cal_tb.vvp
 # ----------------------------------------------------------------------------
 layout:
 	$(PYTHON_EXE) layout/core.py build/layout
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout doc/layout.png
 
 # ----------------------------------------------------------------------------
 # Benches at one corner

@@ -116,3 +116,73 @@ benches/measure.py from the output of its ngspice deck.
 doc/design_review.rst holds the findings against the plan and the runs
 that cover them. doc/failures/ holds one short note for each design
 failure met while building the channel, with its cause and fix.
+
+## 6 Layout
+
+The amplifier (csa) and the discriminator (disc) are drawn by
+layout/core.py with klayout.db on the kit's GDS layers, and `make layout`
+writes build/layout/csa.gds and build/layout/disc.gds. Each cell holds a
+row of devices under a wiring channel and a row over it, with its taps
+along the outer edges. The channel has one metal2 track for each net,
+and metal1 runs straight from each contact to its track. The size and
+terminals of every device are in one table at the top of the script, in
+the order of the netlist, so a resize is a change of one line.
+
+![Drawn amplifier (left) and discriminator (right)](doc/layout.png)
+
+doc/layout.png is written by `make picture` (layout/picture.py) from the
+two GDS files. The table below gives the drawn cells. DRC and LVS are from
+`signoff run signoff/csa.toml` and `signoff run signoff/disc.toml`, which
+also simulate the extracted netlists.
+
+| Cell | Size | Area | KLayout DRC | Magic DRC | LVS |
+|---|---|---|---|---|---|
+| csa | 26.37 x 22.77 um | 600.6 um2 | 0 errors | 0 errors | match |
+| disc | 73.86 x 19.78 um | 1460.9 um2 | 0 errors | 0 errors | match |
+
+The discriminator's input pair is common-centroid: the four W 5 L 2 lvt
+devices stand in the order A B B A (MPA1, MPB1, MPB2, MPA2), the right
+half mirrored, between two dummies of the same size whose terminals are
+all tied to the tail, in an n-well of their own biased at the tail. The
+two plates of Cf are of one size and orientation, side by side 1.6 um
+apart, and share one top strap from the middle of the gap between them.
+Mf and the reset switches sit at the end of the amplifier's bottom row,
+next to the plates.
+
+csa_out and the bias lines between blocks keep their estimated wire loads
+in circuits/pixel.spice, because they run outside both drawn cells. The
+input node lies wholly inside the amplifier, so its estimate is gone.
+
+Each drawn cell has a configuration of kind analog with one row of its
+own on a bench of that cell alone. The table below gives these rows on
+the extracted netlists.
+
+| Configuration | Row | Bench | Limit | tt_1v80_27C | ss_1v71_m20C | ff_1v89_70C | Unit |
+|---|---|---|---|---|---|---|---|
+| signoff/csa.toml | gain, 1,000 e with 100 fF and 100 pA | csa | 16 to 26 | 20.65 | 17.70 | 23.99 | mV/ke |
+| signoff/disc.toml | recovery to 0.25 LSB after a full-scale step | disc | at most 400 | 537 | 604 | 453 | ns |
+
+The recovery row is missed on the extracted discriminator (315 to 349 ns
+on the schematic) and stands on the pending list, see
+doc/failures/24_discriminator_comp_wiring.rst.
+
+The table below compares the pixel benches at tt_1v80_27C on the
+extracted amplifier and discriminator with the schematic figures of
+section 2.
+
+| Row | Bench | Limit | Schematic | Extracted | Unit |
+|---|---|---|---|---|---|
+| gain | pulse | 16 to 26 | 20.8 | 20.07 | mV/ke |
+| peaking | pulse | at most 200 | 41.0 | 47.0 | ns |
+| return | pulse | at most 1.5 | 1.28 | 1.28 | us |
+| linearity | pulse | at most 5 | 4.17 | 4.97 | % |
+| feedback_time_constant | pulse | 100 to 300 | 122 to 139 | 123 to 141 | ns |
+| noise | noise | at most 200 | 138 | 137.9 | e rms |
+| stability | loop | at least 60 | 90.0 | 88.5 | deg |
+
+Every extracted figure in this table is from `signoff sim
+signoff/pixel.toml BENCH --corner tt_1v80_27C` with the layout keys of
+signoff/pixel.toml, so the pixel benches simulate the extracted csa and
+disc and the schematic repbias and trimdac. The linearity keeps only
+0.03 % to its limit, and the other corners of the pulse bench have not
+been run on the extracted cells yet.
