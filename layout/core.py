@@ -232,8 +232,7 @@ class Transistor:
         reach = max(l // 2 + 140, STUB_PITCH) + spread
         contacts = [x + DIFF_END + 2 * reach * k for k in range(fingers + 1)]
         self.x0, self.x1 = x, contacts[-1] + DIFF_END
-        self.width = self.x1 - self.x0
-        self.depth = w
+        self.depth, self.body = w, body
         self.stubs, self.gates = [], []
         far = edge - side * w
 
@@ -433,6 +432,9 @@ class Core:
         rails = []
         for net, names in groups:
             placed = self.place_row(names, x, edge, side)
+            for device in placed:
+                if device.body != net or device.model[0] != placed[0].model[0]:
+                    sys.exit(f"{self.name}: {device.name} does not belong on the {net} tap")
             well = placed[0].model.startswith("pfet")
             rail_y, span = self.draw_tap(placed, edge, side, well)
             self.route(placed, side, net, rail_y, tracks)
