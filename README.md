@@ -166,23 +166,23 @@ The recovery row is missed on the extracted discriminator (315 to 349 ns
 on the schematic) and stands on the pending list, see
 doc/failures/24_discriminator_comp_wiring.rst.
 
-The table below compares the pixel benches at tt_1v80_27C on the
-extracted amplifier and discriminator with the schematic figures of
-section 2.
+The table below compares the pixel benches on the extracted amplifier and
+discriminator with the schematic figures of section 2, at tt_1v80_27C for
+every bench and at the other two CI corners for the pulse bench.
 
-| Row | Bench | Limit | Schematic | Extracted | Unit |
-|---|---|---|---|---|---|
-| gain | pulse | 16 to 26 | 20.8 | 20.07 | mV/ke |
-| peaking | pulse | at most 200 | 41.0 | 47.0 | ns |
-| return | pulse | at most 1.5 | 1.28 | 1.28 | us |
-| linearity | pulse | at most 5 | 4.17 | 4.97 | % |
-| feedback_time_constant | pulse | 100 to 300 | 122 to 139 | 123 to 141 | ns |
-| noise | noise | at most 200 | 138 | 137.9 | e rms |
-| stability | loop | at least 60 | 90.0 | 88.5 | deg |
+| Row | Bench | Limit | tt schematic | tt extracted | ss extracted | ff extracted | Unit |
+|---|---|---|---|---|---|---|---|
+| gain | pulse | 16 to 26 | 20.8 | 20.07 | 16.75 | 23.81 | mV/ke |
+| peaking | pulse | at most 200 | 41.0 | 47.0 | 43.0 | 50.5 | ns |
+| return | pulse | at most 1.5 | 1.28 | 1.28 | 1.23 | 1.23 | us |
+| linearity | pulse | at most 5 | 4.17 | 4.97 | 4.32 | 4.46 | % |
+| feedback_time_constant | pulse | 100 to 300 | 122 to 139 | 123 to 141 | 127 to 142 | 111 to 124 | ns |
+| noise | noise | at most 200 | 138 | 137.9 | - | - | e rms |
+| stability | loop | at least 60 | 90.0 | 88.5 | - | - | deg |
 
 Every extracted figure in this table is from `signoff sim
-signoff/pixel.toml BENCH --corner tt_1v80_27C` with the layout keys of
+signoff/pixel.toml BENCH --corner CORNER` with the layout keys of
 signoff/pixel.toml, so the pixel benches simulate the extracted csa and
-disc and the schematic repbias and trimdac. The linearity keeps only
-0.03 % to its limit, and the other corners of the pulse bench have not
-been run on the extracted cells yet.
+disc and the schematic repbias and trimdac. The wiring of the drawn cells
+costs 0.8 % of linearity at tt_1v80_27C, which keeps only 0.03 % to its
+limit, and 0.35 mV/ke of gain at ss_1v71_m20C, which keeps 0.75 mV/ke.
