@@ -46,6 +46,9 @@ Rcp    vcasp   0       100k
 Ccp    vcasp   0       50f
 
 * Feedback gate, eight Mf copies on a copy of M1 at the amplifier current
+* The plain M1 copy sits about 5 mV below the bias's cascoded replica, so
+* 18 nA instead of the bias's 13 nA puts vgf 0.54 V above IN at typical,
+* as in the channel.
 Iin    vdd     inr     6u
 XM1r   inr inr 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Igf    vdd     vgf     18n
