@@ -179,6 +179,12 @@ every bench and at the other two CI corners for the pulse bench.
 | feedback_time_constant | pulse | 100 to 300 | 122 to 139 | 123 to 141 | 127 to 142 | 111 to 124 | ns |
 | noise | noise | at most 200 | 138 | 137.9 | - | - | e rms |
 | stability | loop | at least 60 | 90.0 | 88.5 | - | - | deg |
+| count | channel | exactly 1 | 1 | 1 | - | - | counts |
+| idle | channel | 0 | 0 | 0 | - | - | counts |
+| calibration_time | channel | at most 40 | 40 | 40 | - | - | cycles |
+| startup | channel | at most 4 | 2.25 | 2.53 | - | - | us |
+| power | channel | at most 40 | 23.9 | 23.9 | - | - | uW |
+| offset | calibration | -80 to 80 | -34.5 to 24.3 | -39.8 to 37.3 | - | - | e |
 
 Every extracted figure in this table is from `signoff sim
 signoff/pixel.toml BENCH --corner CORNER` with the layout keys of
