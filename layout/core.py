@@ -403,13 +403,14 @@ class Core:
         return self.tracks_n.get(net, self.tracks_p.get(net))
 
     def draw_caps(self, bottom_end, top_end, p_edge):
-        """Cf's plates side by side right of the bottom row, Cgf right of the top row.
+        """Cf's plates side by side right of the bottom row, the other plates in a row right of the top row.
 
         The two plates of Cf share one top strap from the middle of the gap
-        between them, so both see the same wiring.
+        between them, so both see the same wiring. Every other plate lands
+        its top plate just right of itself.
         """
         c = self.canvas
-        first, second, decoupling = (self.caps[name] for name in self.plan["caps"])
+        first, second, *others = (self.caps[name] for name in self.plan["caps"])
         x = bottom_end + 1000
         y = -TAP_GAP - um(first[1])
         left = self.mim(x, y, *first)
@@ -419,11 +420,13 @@ class Core:
         self.landing(first[2], (left.right + right.left) // 2, centre)
 
         x = top_end + 1000
-        plate = self.mim(x, p_edge + TAP_GAP, *decoupling)
-        pad_x = plate.right + 1340 + 140 + PAD // 2
-        centre = (plate.top + plate.bottom) // 2
-        c.box("met4", plate.right - 200, centre - 200, pad_x + 200, centre + 200)
-        self.landing(decoupling[2], pad_x, centre)
+        for plate in others:
+            box = self.mim(x, p_edge + TAP_GAP, *plate)
+            pad_x = box.right + 1340 + 140 + PAD // 2
+            centre = (box.top + box.bottom) // 2
+            c.box("met4", box.right - 200, centre - 200, pad_x + 200, centre + 200)
+            self.landing(plate[2], pad_x, centre)
+            x = pad_x + PAD // 2 + 1340 + 140
 
     # Whole cell ------------------------------------------------------------
 
