@@ -91,7 +91,9 @@ make test         # unit tests, logic testbench, pending list, signoff run on ea
 `make pulse`, `make noise`, `make loop`, `make calibration` and `make disc`
 run one bench at one corner (`CORNER=ss_1v71_m20C`, for example). `make
 logic` runs the Icarus testbench of the search. `make crossings` runs the
-crossing corners outside CI.
+crossing corners outside CI. `make layout` draws the amplifier and the
+discriminator into build/layout, and `make picture` redraws doc/layout.png
+from them.
 
 ## 4 Tools
 
