@@ -170,7 +170,8 @@ doc/failures/24_discriminator_comp_wiring.rst.
 
 The table below compares the pixel benches on the extracted amplifier and
 discriminator with the schematic figures of section 2, at tt_1v80_27C for
-every bench and at the other two CI corners for the pulse bench.
+every bench and at the other two CI corners for the pulse, noise and loop
+benches.
 
 | Row | Bench | Limit | tt schematic | tt extracted | ss extracted | ff extracted | Unit |
 |---|---|---|---|---|---|---|---|
@@ -179,8 +180,8 @@ every bench and at the other two CI corners for the pulse bench.
 | return | pulse | at most 1.5 | 1.28 | 1.28 | 1.23 | 1.23 | us |
 | linearity | pulse | at most 5 | 4.17 | 4.97 | 4.32 | 4.46 | % |
 | feedback_time_constant | pulse | 100 to 300 | 122 to 139 | 123 to 141 | 127 to 142 | 111 to 124 | ns |
-| noise | noise | at most 200 | 138 | 137.9 | - | - | e rms |
-| stability | loop | at least 60 | 90.0 | 88.5 | - | - | deg |
+| noise | noise | at most 200 | 138 | 137.9 | 125.2 | 140.5 | e rms |
+| stability | loop | at least 60 | 90.0 | 88.5 | 89.7 | 86.7 | deg |
 | count | channel | exactly 1 | 1 | 1 | - | - | counts |
 | idle | channel | 0 | 0 | 0 | - | - | counts |
 | calibration_time | channel | at most 40 | 40 | 40 | - | - | cycles |
