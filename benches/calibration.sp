@@ -124,7 +124,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save v(vdd) v(hit) v(vth) v(vref) v(done) v(csa_out) i(Viq) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(vdd) v(hit) v(vth) v(vref) v(done) v(csa_out) i(Viq) v(rst) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 2n 27.6u
 
 * Split the record
@@ -142,6 +142,7 @@ let cal_vth = vth_above_ref[first_trimmed,last_sample]
 let cal_done = v(done)[first_trimmed,last_sample]
 let cal_out = v(csa_out)[first_trimmed,last_sample]
 let cal_iq = i(Viq)[first_trimmed,last_sample]
+let cal_rst = v(rst)[first_trimmed,last_sample]
 let cal_trim4 = v(code4)[first_trimmed,last_sample]
 let cal_trim3 = v(code3)[first_trimmed,last_sample]
 let cal_trim2 = v(code2)[first_trimmed,last_sample]
@@ -163,13 +164,14 @@ let vth = {$record}.cal_vth
 let done = {$record}.cal_done
 let csa_out = {$record}.cal_out
 let iq = {$record}.cal_iq
+let rst = {$record}.cal_rst
 let trim4 = {$record}.cal_trim4
 let trim3 = {$record}.cal_trim3
 let trim2 = {$record}.cal_trim2
 let trim1 = {$record}.cal_trim1
 let trim0 = {$record}.cal_trim0
 setscale time
-wrdata calibration.data vdd hit vth done csa_out iq trim4 trim3 trim2 trim1 trim0
+wrdata calibration.data vdd hit vth done csa_out iq rst trim4 trim3 trim2 trim1 trim0
 
 * Untrimmed ramps at code 16, half off, amplifier working
 setplot new

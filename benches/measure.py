@@ -408,14 +408,30 @@ def trim_code(data):
     return code
 
 
+# sar_cal samples comp for its first decision on the falling edge seven and a
+# half clock cycles after the edge that releases the amplifier reset.
+FIRST_SAMPLE = 7.5 * 100e-9
+
+
+def first_decision_mv(data, pulses, index):
+    """csa_out at the first decision's sample, against the settled baseline
+    before the gain pulse."""
+    time = data["time"]
+    release = first_after(logic_edges(time, data["rst"], data["vdd"], rising=False),
+                          time[0], "amplifier reset release")
+    settled = baseline_before(time, data["csa_out"], pulses[index][0])
+    return (value_at(time, data["csa_out"], release + FIRST_SAMPLE) - settled) * 1e3
+
+
 def calibration_figures(folder):
-    columns = ("time", "vdd", "hit", "vth", "done", "csa_out", "iq") + TRIM_COLUMNS
+    columns = ("time", "vdd", "hit", "vth", "done", "csa_out", "iq", "rst") + TRIM_COLUMNS
     data = dict(zip(columns, read_table(os.path.join(folder, "calibration.data"), len(columns))))
     time = data["time"]
     pulses = find_pulses(time, data["iq"])
     index = nearest_pulse(pulses, 1000)
     _, height, _, _ = pulse_response(time, data["csa_out"], pulses, index)
     volts_per_electron = height / pulses[index][2]
+    first = first_decision_mv(data, pulses, index)
     done = first_after(logic_edges(time, data["done"], data["vdd"]), 0, "done")
     begin = max(done, pulses[index][1])
     rising, falling = ramp_toggles(time, data["vth"], data["hit"], data["vdd"], begin)
@@ -426,7 +442,8 @@ def calibration_figures(folder):
     begin = ramp_start(before["time"], before["vth"])
     rising, falling = ramp_toggles(before["time"], before["vth"], before["hit"], before["vdd"], begin)
     offset_pre = 0.5 * (rising + falling) / volts_per_electron
-    return [("offset_e", offset), ("offset_pre_e", offset_pre), ("trim_code", trim_code(data))]
+    return [("offset_e", offset), ("offset_pre_e", offset_pre), ("trim_code", trim_code(data)),
+            ("first_decision_mv", first)]
 
 
 # ----------------------------------------------------------------------------

@@ -439,3 +439,39 @@ def test_startup_missing_ramp_file_fails(tmp_path):
     write(tmp_path / "startup_fast.data", [data[column] for column in measure.STARTUP_COLUMNS])
     with pytest.raises(measure.MeasureError):
         measure.startup_figures(str(tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# First decision after the reset release
+# ----------------------------------------------------------------------------
+
+def release_record(step, tau, release=14.55e-6, pulse_at=19e-6):
+    time = np.arange(14.3e-6, 20e-6, 2e-9)
+    after = np.clip(time - release, 0, None)
+    out = 0.62 + step * np.exp(-after / tau) * (time > release)
+    rst = np.where(time < release, 1.8, 0.0)
+    current = trapezoid_current(time, pulse_at, 1000)
+    data = {"time": time, "vdd": np.full_like(time, 1.8), "csa_out": out, "rst": rst}
+    return data, measure.find_pulses(time, current)
+
+
+@pytest.mark.parametrize("step", [-3e-3, 3e-3])
+def test_first_decision_known_answer(step):
+    # 3 mV settling with 200 ns is 3 exp(-750/200) mV at the first sample
+    data, pulses = release_record(step, 200e-9)
+    expected = step * np.exp(-750 / 200) * 1e3
+    assert measure.first_decision_mv(data, pulses, 0) == pytest.approx(expected, abs=2e-3)
+
+
+def test_first_decision_slow_pixel_reads_larger():
+    fast, pulses = release_record(-3e-3, 100e-9)
+    slow, _ = release_record(-3e-3, 300e-9)
+    assert abs(measure.first_decision_mv(slow, pulses, 0)) > 10 * abs(
+        measure.first_decision_mv(fast, pulses, 0))
+
+
+def test_first_decision_without_release_fails():
+    data, pulses = release_record(-3e-3, 200e-9)
+    data["rst"][:] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.first_decision_mv(data, pulses, 0)
