@@ -199,12 +199,13 @@ def small_pulse_decays(time, out, pulses, limit=500):
             for index, pulse in enumerate(pulses) if pulse[2] < limit]
 
 
-def pulse_figures(folder):
+def pulse_figures(folder, peaking=True):
     figures = []
     time, out, current = read_table(os.path.join(folder, "pulse_leak.data"), 3)
     pulses = find_pulses(time, current)
     figures.append(("gain_mv_per_ke", gain_mv_per_ke(time, out, pulses)))
-    figures.append(("peaking_ns", peaking_ns(time, out, pulses)))
+    if peaking:
+        figures.append(("peaking_ns", peaking_ns(time, out, pulses)))
     figures.append(("return_us", return_us(time, out, pulses)))
     figures.append(("linearity_pct", linearity_pct(time, out, pulses)))
     decays = small_pulse_decays(time, out, pulses)
@@ -214,6 +215,11 @@ def pulse_figures(folder):
         raise MeasureError(f"{len(decays)} small pulses, 4 expected (30 and 300 e at two leakages)")
     figures += [("tau_f_ns", value) for value in decays]
     return figures
+
+
+def mismatch_pulse_figures(folder):
+    """The pulse figures of the short mismatch record, which has no 2,800 e pulse."""
+    return pulse_figures(folder, peaking=False)
 
 
 # ----------------------------------------------------------------------------
@@ -429,6 +435,7 @@ def calibration_figures(folder):
 
 BENCHES = {
     "pulse": pulse_figures,
+    "pulse_mismatch": mismatch_pulse_figures,
     "noise": noise_figures,
     "loop": loop_figures,
     "channel": channel_figures,

@@ -122,7 +122,7 @@ XPb1  ng      vp      vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=4    ad=0.29
 * Hold capacitor
 * Four times Cref. Each transfer moves sc by a fifth of its level, and Csh
 * with the switched Cref settles in about 0.4 us, well inside start-up.
-XCsh  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6
+XCsh  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=7.9 L=7.9
 
 * Start-up
 * The sense device pulls ks low once ng carries current; at twice Na's
@@ -152,15 +152,35 @@ XM1r  n1r     inr     vss     vss  sky130_fd_pr__nfet_01v8 W=2.67 L=1    ad=0.77
 * ----------------------------------------------------------------------------
 * Half the reference current feeds eight copies of Mf with their sources at
 * inr, so each carries the saturation current that Mf sees at the baseline.
+* The copies have Mf's own size, so that Mf against their mean keeps a
+* threshold sigma of 3.3 mV.
 XPf   vgf     vp      vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMfr0 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfr1 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfr2 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfr3 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfr4 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfr5 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfr6 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMfr7 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMfr0 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
+XMfr1 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
+XMfr2 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
+XMfr3 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
+XMfr4 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
+XMfr5 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
+XMfr6 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
+XMfr7 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
+
+* Feedback gate start-up
+* During the supply ramp inr still sits low, so the replicas pull vgf far
+* below its level, and the 10 nA of Pf would then take 3 to 5 us to charge
+* the wide replicas' gates. While vgf is low, the sense devices leave ks2
+* high, ks3 falls and the injector lifts vgf at microamperes. The short
+* sense devices outpull their 10 nA load before vgf reaches its level at
+* every CI corner (ks2 settles 15 to 30 mV above inr), so that ks3 returns
+* to vdd and the injector is off in operation.
+XSgl0 ks2a    vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSgl1 ks2     vbd     ks2a    vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSg0  ks2     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=6.72 L=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
+XSg1  ks2     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=6.72 L=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
+XSg2  ks2     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=6.72 L=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
+XSg3  ks2     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=6.72 L=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
+XSnl  ks3     vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSn   ks3     ks2     inr     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSgi  vgf     ks3     vdd     vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends repbias_core
 
@@ -194,11 +214,12 @@ XNdb2 phase2  dlb     vss     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.12
 XPdb2 phase2  dlb     vdd     vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Switched reference capacitor
-* 38 fF (4.37 um squared at 2 fF/um2) sets I_s per Mf copy so that tau_f
-* sits near 125 ns, between the 100 ns floor and what the 1.5 us return
-* allows, with the few millivolts that vbl sits above IN counted in.
+* 32 fF (4.02 um squared at 2 fF/um2) sets I_s per Mf copy so that the
+* shortest tau_f at the three CI corners stays above the 100 ns floor and
+* the longest return below 1.5 us. The window between the two is only
+* about 12 % either way, because the return is 9 to 11 tau_f.
 XSwa  ct      phase1  sc      vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSwb  ct      phase2  vss     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCref ct      vss     sky130_fd_pr__cap_mim_m3_1 W=4.22 L=4.22
+XCref ct      vss     sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87
 
 .ends repbias

@@ -150,6 +150,30 @@ def test_pulse_bench_prints_four_decays(tmp_path):
     assert names[:4] == ["gain_mv_per_ke", "peaking_ns", "return_us", "linearity_pct"]
 
 
+def test_mismatch_record_has_no_peaking(tmp_path):
+    charges = [1000, 2000, 4000, 6000, 8000, 10000, 300, 30]
+    time, out, current = csa_record(charges, gain=18e-3 / 1000, tau=150e-9, rise=2e-9,
+                                    spacing=2.5e-6)
+    write(tmp_path / "pulse_leak.data", [time, out, current])
+    time, out, current = csa_record([300, 30], tau=110e-9, rise=2e-9)
+    write(tmp_path / "pulse_noleak.data", [time, out, current])
+    figures = measure.mismatch_pulse_figures(str(tmp_path))
+    names = [name for name, _ in figures]
+    assert "peaking_ns" not in names
+    assert names[:3] == ["gain_mv_per_ke", "return_us", "linearity_pct"]
+    decays = [value for name, value in figures if name == "tau_f_ns"]
+    assert decays[:2] == pytest.approx([150, 150], abs=3)
+    assert decays[2:] == pytest.approx([110, 110], abs=3)
+    assert dict(figures)["gain_mv_per_ke"] == pytest.approx(18, rel=0.01)
+
+
+def test_mismatch_record_needs_both_files(tmp_path):
+    time, out, current = csa_record([1000, 2000, 4000, 6000, 8000, 10000, 300, 30])
+    write(tmp_path / "pulse_leak.data", [time, out, current])
+    with pytest.raises(measure.MeasureError):
+        measure.mismatch_pulse_figures(str(tmp_path))
+
+
 # ----------------------------------------------------------------------------
 # Noise and loop
 # ----------------------------------------------------------------------------
