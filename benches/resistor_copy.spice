@@ -7,10 +7,10 @@
 * ----------------------------------------------------------------------------
 * Stand-in size
 * ----------------------------------------------------------------------------
-* Cref as drawn in repbias (4.22 um square) and the stand-in's length from
+* Cref as drawn in repbias (3.78 um square) and the stand-in's length from
 * the kit's own capacitance and sheet-resistance parameters at this corner
 .param fclk  = 10e6
-.param cref  = {sw_cap_mim_ca * (3.87 + sw_cap_mim_dw * 1e6) * (3.87 + sw_cap_mim_dw * 1e6)}
+.param cref  = {sw_cap_mim_ca * (3.78 + sw_cap_mim_dw * 1e6) * (3.78 + sw_cap_mim_dw * 1e6)}
 .param rsc_w = 1
 .param rsc_l = {rsc_w / (sw_sky130_fd_pr__res_high_po_rs * fclk * cref) - 0.247}
 

@@ -122,7 +122,7 @@ XPb1  ng      vp      vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=4    ad=0.29
 * Hold capacitor
 * Four times Cref. Each transfer moves sc by a fifth of its level, and Csh
 * with the switched Cref settles in about 0.4 us, well inside start-up.
-XCsh  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=7.9 L=7.9
+XCsh  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
 
 * Start-up
 * The sense device pulls ks low once ng carries current; at twice Na's
@@ -214,12 +214,12 @@ XNdb2 phase2  dlb     vss     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.12
 XPdb2 phase2  dlb     vdd     vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Switched reference capacitor
-* 32 fF (4.02 um squared at 2 fF/um2) sets I_s per Mf copy so that the
+* 31 fF (3.93 um squared at 2 fF/um2) sets I_s per Mf copy so that the
 * shortest tau_f at the three CI corners stays above the 100 ns floor and
 * the longest return below 1.5 us. The window between the two is only
 * about 12 % either way, because the return is 9 to 11 tau_f.
 XSwa  ct      phase1  sc      vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSwb  ct      phase2  vss     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCref ct      vss     sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87
+XCref ct      vss     sky130_fd_pr__cap_mim_m3_1 W=3.78 L=3.78
 
 .ends repbias
