@@ -4,6 +4,7 @@
 """Reads the tables that a deck wrote with wrdata and prints 'name = number'."""
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -246,6 +247,87 @@ def bias_match(path, end=None, span=1e-6, vgf_band=10e-3, baseline_band=5e-3):
     return [("vgf_offset_mv", vgf_offset * 1e3), ("baseline_offset_mv", baseline_offset * 1e3)]
 
 
+NOISE_PARTS = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps",
+               "rbsb", "rd", "rg", "rs", "thermal")
+
+BIAS = r"\.xbias\.(?:xcore\.)?"
+
+# Noise terms by device name, first match wins
+NOISE_TERMS = (
+    ("m1", r"\.xcsa\.xm1\."),
+    ("m2", r"\.xcsa\.xm2\."),
+    ("m3_m4", r"\.xcsa\.xm[34]\w*\."),
+    ("mf", r"\.xcsa\.xmf\."),
+    ("vbp_line", r"\.xcsa\.xmh\w*\.|" + BIAS + r"x(nbp|pbp\d+|tbp[np])\."),
+    ("vbl_line", BIAS + r"xml[vabc]\."),
+    ("vcasn_line", BIAS + r"x(pcn\d+|ncn[abc]|tcn[np]|pbd|nbd)\."),
+    ("vcasp_line", BIAS + r"x(pcp\w*|ncp|tcp[np])\."),
+    ("vgf_line", BIAS + r"|\.xrsc\."),
+    ("leakage", r"^dleak"),
+    ("discriminator", r"\.x(disc|dac)\."),
+)
+
+
+def split_noise_name(name):
+    """Device and generator of an ngspice noise total: 'm.x1.m1.1overf' -> ('m.x1.m1', '1overf')."""
+    for separator in ".", "_":
+        head, _, tail = name.rpartition(separator)
+        if head and tail in NOISE_PARTS:
+            return head, tail
+    return name, None
+
+
+def read_noise_terms(path):
+    """Integrated output noise of every device from ngspice's noise2 listing."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    total, devices, parts = None, {}, {}
+    pattern = re.compile(r"^onoise_total(?:[._](\S+))?\s*=\s*(\S+)\s*$")
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip() or line.startswith("inoise_total"):
+                continue
+            match = pattern.match(line.strip())
+            if not match:
+                raise MeasureError(f"{path}:{number}: not a noise total: {line.strip()[:60]}")
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}")
+            if match.group(1) is None:
+                total = value
+                continue
+            device, part = split_noise_name(match.group(1))
+            if part is None:
+                devices[device] = value
+            else:
+                parts[(device, part)] = value
+    if total is None or not devices:
+        raise MeasureError(f"{path}: no output noise totals")
+    summed = np.sqrt(sum(value ** 2 for value in devices.values()))
+    if abs(summed - total) > 0.01 * total:
+        raise MeasureError(f"{path}: devices add to {summed:.4g} V, total is {total:.4g} V")
+    return total, devices, parts
+
+
+def noise_terms(devices, parts):
+    """Output noise in volts rms by term; M1 is split into white and flicker."""
+    power = {name: 0.0 for name, _ in NOISE_TERMS}
+    power["other"] = 0.0
+    for device, value in devices.items():
+        for name, pattern in NOISE_TERMS:
+            if re.search(pattern, device):
+                power[name] += value ** 2
+                break
+        else:
+            power["other"] += value ** 2
+    flicker = sum(value ** 2 for (device, part), value in parts.items()
+                  if part == "1overf" and re.search(NOISE_TERMS[0][1], device))
+    power["m1_flicker"] = flicker
+    power["m1_white"] = max(power.pop("m1") - flicker, 0.0)
+    return {name: float(np.sqrt(value)) for name, value in power.items()}
+
+
 def noise_figures(folder):
     frequency, density = read_table(os.path.join(folder, "noise.data"), 2)
     time, out, current = read_table(os.path.join(folder, "noise_gain.data"), 3)
@@ -254,7 +336,10 @@ def noise_figures(folder):
     _, height, _, _ = pulse_response(time, out, pulses, index)
     volts_per_electron = height / pulses[index][2]
     figures = bias_match(os.path.join(folder, "noise_bias.data"), end=pulses[0][0] - 50e-9)
-    return [("noise_e", integrated_rms(frequency, density) / volts_per_electron)] + figures
+    _, devices, parts = read_noise_terms(os.path.join(folder, "noise_terms.txt"))
+    terms = [(f"noise_{name}_e", value / volts_per_electron)
+             for name, value in sorted(noise_terms(devices, parts).items())]
+    return [("noise_e", integrated_rms(frequency, density) / volts_per_electron)] + figures + terms
 
 
 def tian_loop_gain(a, b, c, d):
@@ -424,6 +509,48 @@ def calibration_figures(folder):
 
 
 # ----------------------------------------------------------------------------
+# Saturation margins
+# ----------------------------------------------------------------------------
+
+MARGIN_DEVICES = ("m1", "m2", "m3", "m4", "generator")
+
+
+def saturation_margins(time, out, current, pairs):
+    """|vds| - |vdsat| of each device before the pulse and at its peak.
+
+    The generator sets a bias line and sees no pulse, so only its worst
+    margin over the record counts."""
+    pulses = find_pulses(time, current)
+    if len(pulses) != 1:
+        raise MeasureError(f"{len(pulses)} charge pulses, 1 expected")
+    base_time = pulses[0][0] - 5e-9
+    base_index = int(np.searchsorted(time, base_time))
+    after = np.nonzero(time >= pulses[0][0])[0]
+    peak_index = int(after[np.argmax(out[after])])
+    if out[peak_index] - out[base_index] < 0.1:
+        raise MeasureError("csa_out rises less than 0.1 V at the pulse")
+    figures = []
+    for name, (vds, vdsat) in zip(MARGIN_DEVICES, pairs):
+        margin = np.abs(vds) - np.abs(vdsat)
+        if name == "generator":
+            figures.append(("margin_generator_v", float(np.min(margin))))
+        else:
+            figures.append((f"margin_{name}_base_v", float(margin[base_index])))
+            figures.append((f"margin_{name}_peak_v", float(margin[peak_index])))
+    return figures
+
+
+def margin_figures(folder):
+    table = read_table(os.path.join(folder, "margins.data"), 3 + 2 * len(MARGIN_DEVICES))
+    time, out, current = table[0], table[1], table[2]
+    pairs = [(table[3 + 2 * n], table[4 + 2 * n]) for n in range(len(MARGIN_DEVICES))]
+    figures = saturation_margins(time, out, current, pairs)
+    peak_m3 = dict(figures)["margin_m3_peak_v"]
+    peak_m4 = dict(figures)["margin_m4_peak_v"]
+    return figures + [("margin_load_peak_v", min(peak_m3, peak_m4))]
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -433,6 +560,7 @@ BENCHES = {
     "loop": loop_figures,
     "channel": channel_figures,
     "calibration": calibration_figures,
+    "margins": margin_figures,
 }
 
 

@@ -78,9 +78,13 @@ set wr_singlescale
 set wr_vecnames
 
 * The noise run goes first, because a save list leaves it no vectors
-noise v(out_b) vcharge dec 20 1k 1G
+noise v(out_b) vcharge dec 20 1k 1G 1
 setplot noise1
 wrdata noise.data onoise_spectrum
+
+* Integrated noise of each device
+setplot noise2
+print all > noise_terms.txt
 
 save v(out_a) v(out_b) v(xclocked.vgf) v(vgf_b) i(vq)
 tran 0.5n 9u

@@ -173,9 +173,11 @@ def test_noise_in_electrons(tmp_path):
     time, out, current = csa_record([1000], gain=20e-3 / 1000)
     write(tmp_path / "noise_gain.data", [time, out, current])
     write_bias(tmp_path / "noise_bias.data", 0.0, 0.0, end=time[-1])
+    shutil.copy(os.path.join(CASES, "noise_terms.txt"), tmp_path / "noise_terms.txt")
     figures = dict(measure.noise_figures(str(tmp_path)))
     expected = 10e-9 * np.sqrt(1e9 - 1e3) / (20e-3 / 1000)
     assert figures["noise_e"] == pytest.approx(expected, rel=0.01)
+    assert figures["noise_m1_flicker_e"] == pytest.approx(1e-3 / (20e-3 / 1000), rel=0.02)
 
 
 def write_bias(path, vgf_offset, baseline_offset, end=7e-6):
@@ -366,3 +368,119 @@ def test_command_exits_nonzero_without_data(tmp_path):
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Noise terms
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, split", [
+    ("m.xcopy_b.xcsa.xm1.msky130_fd_pr__nfet_01v8.1overf",
+     ("m.xcopy_b.xcsa.xm1.msky130_fd_pr__nfet_01v8", "1overf")),
+    ("m.xcopy_b.xcsa.xm1.msky130_fd_pr__nfet_01v8", ("m.xcopy_b.xcsa.xm1.msky130_fd_pr__nfet_01v8", None)),
+    ("dleak_b_id", ("dleak_b", "id")),
+    ("r.xcopy_b.xrsc.rbody_thermal", ("r.xcopy_b.xrsc.rbody", "thermal")),
+])
+def test_noise_names_split(name, split):
+    assert measure.split_noise_name(name) == split
+
+
+def test_noise_terms_known_answer():
+    total, devices, parts = measure.read_noise_terms(os.path.join(CASES, "noise_terms.txt"))
+    assert total == pytest.approx(3.368976e-3)
+    terms = measure.noise_terms(devices, parts)
+    assert terms["m1_white"] == pytest.approx(np.sqrt(8) * 1e-3, rel=1e-3)
+    assert terms["m1_flicker"] == pytest.approx(1e-3, rel=1e-3)
+    assert terms["m3_m4"] == pytest.approx(np.sqrt(2) * 1e-3, rel=1e-3)
+    assert terms["vbp_line"] == pytest.approx(5e-4, rel=1e-3)
+    assert terms["vgf_line"] == pytest.approx(np.sqrt(5) * 1e-4, rel=1e-3)
+    assert terms["leakage"] == pytest.approx(2e-4, rel=1e-3)
+    assert terms["other"] == pytest.approx(1e-4, rel=1e-3)
+    assert terms["mf"] == 0 and terms["vcasp_line"] == 0
+    power = sum(value ** 2 for value in terms.values())
+    assert np.sqrt(power) == pytest.approx(total, rel=1e-3)
+
+
+def test_noise_terms_must_add_up(tmp_path):
+    text = open(os.path.join(CASES, "noise_terms.txt")).read()
+    path = tmp_path / "noise_terms.txt"
+    path.write_text(text.replace("onoise_total = 3.368976e-03", "onoise_total = 6.7e-03"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_noise_terms(str(path))
+
+
+@pytest.mark.parametrize("text", ["onoise_total = 1e-3\nonoise_total.m.x1.m1 = abc\n",
+                                  "onoise_total = 1e-3\nsegmentation fault\n",
+                                  "inoise_total = 1e-3\n"])
+def test_noise_terms_garbled_fail(tmp_path, text):
+    path = tmp_path / "noise_terms.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_noise_terms(str(path))
+
+
+def test_noise_terms_missing_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_noise_terms(str(tmp_path / "noise_terms.txt"))
+
+
+# ----------------------------------------------------------------------------
+# Saturation margins
+# ----------------------------------------------------------------------------
+
+def margin_record(peak_drop=0.2, sign=1.0, generator=(0.3, 0.25), pulses=1):
+    """M3 loses peak_drop of margin at the peak; the others keep theirs."""
+    time = np.arange(0, 1e-6, 1e-9)
+    current = sum(trapezoid_current(time, 0.3e-6 + n * 0.55e-6, 10000) for n in range(pulses))
+    shape = np.where(time < 0.3e-6, 0.0, np.exp(-np.clip(time - 0.4e-6, 0, None) / 100e-9))
+    shape = np.where((time >= 0.3e-6) & (time < 0.4e-6), (time - 0.3e-6) / 100e-9, shape)
+    out = 0.6 + 0.25 * shape
+    flat = np.ones_like(time)
+    half = len(time) // 2
+    generator_margin = np.where(np.arange(len(time)) < half, generator[0], generator[1])
+    columns = [time, out, current,
+               0.35 * flat, 0.10 * flat,
+               0.30 * flat + 0.25 * shape, 0.08 * flat,
+               sign * (0.50 - peak_drop / 0.25 * 0.25 * shape), sign * 0.15 * flat,
+               sign * 0.55 * flat, sign * 0.22 * flat,
+               0.45 * flat, 0.45 * flat - generator_margin]
+    return columns
+
+
+def test_margins_known_answer(tmp_path):
+    write(tmp_path / "margins.data", margin_record())
+    figures = dict(measure.margin_figures(str(tmp_path)))
+    assert figures["margin_m1_base_v"] == pytest.approx(0.25, abs=1e-3)
+    assert figures["margin_m2_peak_v"] == pytest.approx(0.47, abs=5e-3)
+    assert figures["margin_m3_base_v"] == pytest.approx(0.35, abs=1e-3)
+    assert figures["margin_m3_peak_v"] == pytest.approx(0.15, abs=5e-3)
+    assert figures["margin_m4_peak_v"] == pytest.approx(0.33, abs=1e-3)
+    assert figures["margin_load_peak_v"] == pytest.approx(0.15, abs=5e-3)
+
+
+def test_margins_of_pmos_take_magnitudes(tmp_path):
+    write(tmp_path / "margins.data", margin_record(sign=-1.0))
+    figures = dict(measure.margin_figures(str(tmp_path)))
+    assert figures["margin_m3_peak_v"] == pytest.approx(0.15, abs=5e-3)
+    assert figures["margin_m4_base_v"] == pytest.approx(0.33, abs=1e-3)
+
+
+@pytest.mark.parametrize("generator", [(0.3, 0.1), (0.1, 0.3)])
+def test_generator_margin_is_the_worst(tmp_path, generator):
+    write(tmp_path / "margins.data", margin_record(generator=generator))
+    figures = dict(measure.margin_figures(str(tmp_path)))
+    assert figures["margin_generator_v"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_margins_refuse_two_pulses(tmp_path):
+    write(tmp_path / "margins.data", margin_record(pulses=2))
+    with pytest.raises(measure.MeasureError):
+        measure.margin_figures(str(tmp_path))
+
+
+def test_margins_missing_or_short_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.margin_figures(str(tmp_path))
+    write(tmp_path / "margins.data", margin_record()[:11])
+    with pytest.raises(measure.MeasureError):
+        measure.margin_figures(str(tmp_path))
