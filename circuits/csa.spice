@@ -15,17 +15,31 @@
 * at 6 uA so that its gm sets the white noise and the rise time.
 XM1   n1    in    vss   vss  sky130_fd_pr__nfet_01v8 W=8    L=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2   drain vcasn n1    vss  sky130_fd_pr__nfet_01v8 W=4    L=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58
-XM3   drain vcasp n2    vdd  sky130_fd_pr__pfet_01v8 W=4    L=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM3   drain vcasp n2    vdd  sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Load source
 * Six parallel units match the units of the vbp diode stack. L 2 holds the
 * gm of the load well below that of M1.
-XM4a  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
-XM4b  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
-XM4c  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
-XM4d  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
-XM4e  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
-XM4f  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XM4a  n2    vbph  vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XM4b  n2    vbph  vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XM4c  n2    vbph  vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XM4d  n2    vbph  vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XM4e  n2    vbph  vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XM4f  n2    vbph  vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* Load bias hold
+* The switch joins the M4 gates to vbp while the amplifier is held in reset.
+* Released, only the long lvt chain links them: its gates sit on vss and its
+* well on vbp, so it conducts between about 6 Mohm (ff, hot) and 0.2 Gohm
+* (ss, cold), which puts the hold corner below 40 kHz and keeps the mirror
+* noise of vbp out of the amplifier's band. Its junctions face its own well,
+* so the solver's junction conductance cannot pull the held level.
+XMhs  vbp   rst   vbph  vss  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26
+XMhd  vbph  rst_n vbph  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMh0  vbp   vss   hr1   vbp  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMh1  hr1   vss   hr2   vbp  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMh2  hr2   vss   vbph  vbp  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCh   vbph  vss   sky130_fd_pr__cap_mim_m3_1 W=10   L=10
 
 * Feedback capacitor
 * Two 2.63 um plates in series give 7.7 fF at typical, which centres the

@@ -20,37 +20,24 @@ XMlb  bl1     vbl     bl2     vss  sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16
 XMlc  bl2     vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Sinks from vbl
-* Nbp at W 1 L 15 draws about 90 nA, which the load stack turns into
+* Nbp at W 2 L 15 draws about 180 nA, which the load stack turns into
 * 6.0 uA in M1 at typical.
-XNbp  bpraw   vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=1    L=15   ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNbp  vbp     vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=2    L=15   ad=0.58  as=0.58  pd=4.58 ps=4.58
 XNbd  vbd     vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=1.7  L=12   ad=0.493 as=0.493 pd=3.98 ps=3.98
-XNcp  cpraw   vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=0.56 L=15   ad=0.162 as=0.162 pd=1.7 ps=1.7
+XNcp  cpraw   vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Load source bias
-* Ten units of M4 in series at the Nbp current give the gate voltage of one
-* unit at about ten times that current, so the six parallel units of M4
-* carry 6 uA.
-XPbp0 bp1     bpraw   vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbp1 bp2     bpraw   bp1     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbp2 bp3     bpraw   bp2     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbp3 bp4     bpraw   bp3     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbp4 bp5     bpraw   bp4     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbp5 bp6     bpraw   bp5     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbp6 bp7     bpraw   bp6     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbp7 bp8     bpraw   bp7     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbp8 bp9     bpraw   bp8     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbp9 bpraw   bpraw   bp9     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Load bias filter
-* The diode's own 1/gm, an L 8 transmission gate and 100 fF keep the
-* diode noise off M4, and still settle within 2 us of the supply ramp at
-* every corner; with L 20 the baseline at ss was still moving at 4 us.
-* Each filter capacitor sits on the rail from which its diode pulls the
-* node hard, so the node settles at start-up without slewing on the
-* branch current.
-XTbpn  bpraw   vdd     vbp     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=8    ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTbpp  bpraw   vss     vbp     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=8    ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCbp  vbp     vss     sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
+* Five units of M4 in series at the Nbp current give the gate voltage of one
+* unit at about five times that current, so the six parallel units of M4
+* carry 6 uA. The amplifier filters vbp on its own hold capacitor, which
+* the stack charges during the reset. A mirror ratio of 33 keeps the stack
+* settled to 0.1 mV within the reset time and halves the reference noise
+* that reaches the load.
+XPbp0 bp1     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbp1 bp2     vbp     bp1     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbp2 bp3     vbp     bp2     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbp3 bp4     vbp     bp3     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbp4 vbp     vbp     bp4     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS cascode bias
 * Two vbd copies (0.5 uA) into a 32 um long stack put vcasn near 1.09 V,
@@ -69,8 +56,8 @@ XTcnp  cnraw   vss     vcasn   vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=4    ad=0.1
 XCcn  vcasn   vdd     sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 
 * PMOS cascode bias
-XPcpa cp1     cp1     vdd     vdd  sky130_fd_pr__pfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPcpb cpraw   cpraw   cp1     cp1  sky130_fd_pr__pfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPcpa cp1     cpraw   vdd     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPcpb cpraw   cpraw   cp1     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
 XTcpn  cpraw   vdd     vcasp     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
 XTcpp  cpraw   vss     vcasp     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCcp  vcasp   vss     sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
@@ -143,7 +130,7 @@ XSi   vp      ks      ng      vss  sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.12
 * W 1.33 input device tracked IN only within 18 mV, because of its width.
 XM4r0 n2r     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4r1 n2r     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM3r  inr     vcasp   n2r     vdd  sky130_fd_pr__pfet_01v8 W=1.33 L=0.5  ad=0.386 as=0.386 pd=3.24 ps=3.24
+XM3r  inr     vcasp   n2r     vdd  sky130_fd_pr__pfet_01v8_lvt W=2.67 L=0.5  ad=0.774 as=0.774 pd=5.92 ps=5.92
 XM2r  inr     vcasn   n1r     vss  sky130_fd_pr__nfet_01v8 W=1.33 L=0.5  ad=0.386 as=0.386 pd=3.24 ps=3.24
 XM1r  n1r     inr     vss     vss  sky130_fd_pr__nfet_01v8 W=2.67 L=1    ad=0.774 as=0.774 pd=5.92 ps=5.92
 
