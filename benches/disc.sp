@@ -9,6 +9,7 @@ disc bench: trip point, trim transfer, recovery, delay and idle current
 
 .include ../circuits/disc.spice
 .include ../circuits/trimdac.spice
+.include global_reference.spice
 
 * ----------------------------------------------------------------------------
 * Parameters
@@ -33,21 +34,28 @@ XMBD   vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 p
 Ibt    vdd      vbt  100n
 XMBT   vbt vbt 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Amplifier baseline
+* Both inputs sit at the level of the global baseline reference, a replica
+* of the amplifier input device, so the pair, its tail and the clamps work
+* as they do behind the amplifier at each corner.
+Vref_supply vref_supply 0 {vdd}
+Xref   vref vref_supply 0 global_reference
+
 * Threshold line
-Vth    vth_src  0  0.45
+Vth    vth_src  vref  0
 Rth    vth_src  inn 2k
 Cth    inn      0  0.5p
 
 * Input, in three series parts: slow ramp up and down (s0), recovery steps
 * from 20 mV on the far side to level past the trip (s1), and the counting
 * step of 65 mV from 28 mV below the trip (s2)
-Vbase  in_src   in_1  {0.45+trip}
+Vbase  in_src   in_1  {trip}
 Vramp  in_1     in_2  pwl(0 {s0*(level-span)} 1u {s0*(level-span)}
 +                         21u {s0*(level+span)} 41u {s0*(level-span)})
 Vrec   in_2     in_3  pwl(0 {-s1*20m} 1u {-s1*20m} {1u+edge} {s1*level}
 +                         3u {s1*level} {3u+edge} {s1*20m} 5u {s1*20m}
 +                         {5u+edge} {-s1*level})
-Vstep  in_3     0     pwl(0 {-s2*28m} 1u {-s2*28m} {1u+edge} {s2*37m})
+Vstep  in_3     vref  pwl(0 {-s2*28m} 1u {-s2*28m} {1u+edge} {s2*37m})
 Rin    in_src   inp 1k
 
 * Code lines through kit buffers
@@ -78,7 +86,7 @@ Xload  hit 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(hit) i(Vdisc) i(Vdac) i(Vgnd) v(vdd)
+save v(inp) v(inn) v(hit) i(Vdisc) i(Vdac) i(Vgnd) v(vdd) v(vref) v(trim_p) v(trim_n) v(xdisc.comp)
 
 * Trip points
 * Each code is ramped up and down at 0.5 mV/us, and code 16 at 0.1 mV/us so
@@ -96,6 +104,8 @@ let trips   = 0*vector(5)
 let hyst    = 0*vector(5)
 let centre  = 0
 let lsb_guess = 1.3m
+let baseline_v = 0
+let stage_gain = 0
 
 let k = 0
 while k < 5
@@ -133,6 +143,20 @@ while k < 5
   let hyst[k] = (p_up - n_up) - (p_dn - n_dn)
   if k = 0
     let centre = trips[0]
+    let baseline_v = v(vref)[0]
+
+    * First-stage gain across the trip, 1 us either side on the slow ramp
+    let above = t_up + 1u
+    let below = t_up - 1u
+    meas tran in_hi find v(inp) at=$&above
+    meas tran in_lo find v(inp) at=$&below
+    meas tran out_hi find v(trim_p) at=$&above
+    meas tran out_lo find v(trim_p) at=$&below
+    meas tran outn_hi find v(trim_n) at=$&above
+    meas tran outn_lo find v(trim_n) at=$&below
+    meas tran comp_trip find v(xdisc.comp) at=$&t_up
+    meas tran comp_min min v(xdisc.comp) from=1u to=41u
+    let stage_gain = abs(((out_hi - outn_hi) - (out_lo - outn_lo))/(in_hi - in_lo))
   end
   if k = 1
     let lsb_guess = trips[0] - trips[1]
@@ -148,7 +172,7 @@ let range_high_mv = (trips[3] - trips[0])*1e3
 let half_mv       = (trips[4] - trips[0])*1e3
 let hysteresis_mv = hyst[0]*1e3
 let lsb_fit_mv    = (trips[3] - trips[2])/31*1e3
-print trip_mv lsb_mv lsb_fit_mv range_low_mv range_high_mv half_mv hysteresis_mv
+print baseline_v stage_gain trip_mv lsb_mv lsb_fit_mv range_low_mv range_high_mv half_mv hysteresis_mv
 
 * recovery at code 16 from 20 mV on the far side to 0.25 LSB past trip
 alterparam b4 = 1

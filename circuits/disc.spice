@@ -65,9 +65,22 @@ XMMB comp mirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58
 * Each returns the surplus current of the second stage to trim_p once comp
 * leaves its middle range, with the sign that opposes the input, so the
 * first stage stays near balance and comp has little to travel after a
-* long overdrive. Both are off near the trip point.
+* long overdrive. Near the trip comp sits only 50 mV above trim_p, so the
+* low clamp conducts from comp to trim_p whenever its gate is a threshold
+* above trim_p. Gated from the tail, which follows the input level, it drew
+* 10 nA there behind the amplifier's baseline and cut the first-stage gain
+* from 5 to 2.7 (ss, cold: 2.1).
 XMCH comp comp trim_p vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMCL trim_p tail comp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCL trim_p clamp comp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Low clamp gate
+* Two diodes at about 12 nA copy the output inverter's threshold (MON) and
+* the clamp's own threshold, each at a tenth of the density that sets them
+* in use, so the clamp engages 0.2 V below the trip at every corner and
+* stays off at the trip.
+XMR1 clamp     vbd       vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR2 clamp     clamp     clamp_low vss sky130_fd_pr__nfet_01v8 W=4 L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR3 clamp_low clamp_low vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Output inverter
