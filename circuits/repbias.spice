@@ -20,9 +20,9 @@ XMlb  bl1     vbl     bl2     vss  sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16
 XMlc  bl2     vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Sinks from vbl
-* Nbp at W 2 L 15 draws about 180 nA, which the load stack turns into
+* Nbp at W 1.75 L 15 draws about 160 nA, which the load stack turns into
 * 6.0 uA in M1 at typical.
-XNbp  vbp     vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=2    L=15   ad=0.58  as=0.58  pd=4.58 ps=4.58
+XNbp  vbp     vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=1.75 L=15   ad=0.508 as=0.508 pd=4.08 ps=4.08
 XNbd  vbd     vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=1.7  L=12   ad=0.493 as=0.493 pd=3.98 ps=3.98
 XNcp  cpraw   vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
 
