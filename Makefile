@@ -9,7 +9,7 @@ JOBS     ?= $(shell nproc)
 IVERILOG ?= iverilog
 BENCHES  := pulse noise loop channel calibration disc
 
-.PHONY: all test unit logic signoff pending $(BENCHES) crossings clean
+.PHONY: all test unit logic signoff pending $(BENCHES) crossings double-count clean
 
 all: build/sar_cal.vvp
 
@@ -46,6 +46,16 @@ crossings: build/sar_cal.vvp
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
 	        --out build/crossings/$$bench || true; \
 	done 2>&1 | tee build/crossings/summary.txt
+
+# ----------------------------------------------------------------------------
+# Double counts in seeded noise, outside CI
+# ----------------------------------------------------------------------------
+DOUBLE_COUNT_CORNERS := tt_1v80_27C,ff_1v89_70C
+
+double-count:
+	@mkdir -p build/double_count
+	signoff sim benches/double_count.toml double_count --corner $(DOUBLE_COUNT_CORNERS) -j 2 \
+	    --out build/double_count 2>&1 | tee build/double_count/summary.txt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -38,7 +38,7 @@ Rc1    low     code1   1k
 Rc0    low     code0   1k
 Rhalf  low     half    1k
 
-Vrst   rst_s   0       PWL(0 {vdd} 2u {vdd} 2.001u 0)
+Vrst   rst_s   0       PWL(0 {vdd} 3u {vdd} 3.001u 0)
 Rrst   rst_s   rst     50
 
 Vvth   vth_s   0       0.68
@@ -54,7 +54,7 @@ Vsub   sub     0       -1
 Dleak  sub     in      sensor
 .model sensor D(IS=100p N=1 XTI=0 EG=1e-3 CJO=0)
 
-Vq     qs_src  0       PWL(0 0 4u 0 4.01u {-charge*qe/cinj})
+Vq     qs_src  0       PWL(0 0 5u 0 5.01u {-charge*qe/cinj})
 Rq     qs_src  qs      50
 Cinj   qs      qm      {cinj}
 Vamm   in      qm      0
@@ -85,7 +85,7 @@ save v(out) i(vamm) v(xpixel.vcasp) v(xpixel.vbp)
 + @m.xpixel.xcsa.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]       @m.xpixel.xcsa.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xpixel.xcsa.xm4a.msky130_fd_pr__pfet_01v8[vds]      @m.xpixel.xcsa.xm4a.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xpixel.xbias.xcore.xncp.msky130_fd_pr__nfet_01v8[vds] @m.xpixel.xbias.xcore.xncp.msky130_fd_pr__nfet_01v8[vdsat]
-tran 1n 4.6u 3.5u 1n
+tran 1n 5.6u 4.5u 1n
 wrdata margins.data v(out) i(vamm)
 + @m.xpixel.xcsa.xm1.msky130_fd_pr__nfet_01v8[vds]       @m.xpixel.xcsa.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xpixel.xcsa.xm2.msky130_fd_pr__nfet_01v8[vds]       @m.xpixel.xcsa.xm2.msky130_fd_pr__nfet_01v8[vdsat]

@@ -484,3 +484,71 @@ def test_margins_missing_or_short_fail(tmp_path):
     write(tmp_path / "margins.data", margin_record()[:11])
     with pytest.raises(measure.MeasureError):
         measure.margin_figures(str(tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# Double counts
+# ----------------------------------------------------------------------------
+
+import double_count  # noqa: E402
+
+
+def test_noise_sigma_flat_transfer():
+    frequency = np.logspace(3, 9, 1201)
+    gain, sample, sigma = 15.0, 4e-9, 0.5e-3
+    source = np.sqrt(2 * sample) * sigma * np.abs(np.sinc(frequency * sample))
+    output = gain * source
+    found, total = double_count.noise_sigma(frequency, output, source, sample)
+    assert found == pytest.approx(sigma, rel=1e-3)
+    assert total == pytest.approx(measure.integrated_rms(frequency, output), rel=1e-9)
+
+
+def test_noise_sigma_grows_as_the_transfer_falls():
+    frequency = np.logspace(3, 9, 1201)
+    source = np.full_like(frequency, 1e-8)
+    strong, _ = double_count.noise_sigma(frequency, 10 * source, source, 4e-9)
+    weak, _ = double_count.noise_sigma(frequency, 10 * source, 2 * source, 4e-9)
+    assert weak == pytest.approx(2 * strong, rel=1e-6)
+
+
+def test_noise_sigma_refuses_zero_input():
+    frequency = np.logspace(3, 9, 101)
+    with pytest.raises(measure.MeasureError):
+        double_count.noise_sigma(frequency, np.ones_like(frequency), np.zeros_like(frequency), 4e-9)
+
+
+def hit_record(edges_in_window, spacing=1e-6, step=1e-9):
+    """hit pulses: the k-th window holds edges_in_window[k] short pulses."""
+    time = np.arange(0, spacing * len(edges_in_window) + 0.5e-6, step)
+    hit = np.zeros_like(time)
+    for k, count in enumerate(edges_in_window):
+        for n in range(count):
+            begin = k * spacing + 0.1e-6 + n * 0.2e-6
+            hit[(time >= begin) & (time < begin + 0.05e-6)] = 1.8
+    starts = spacing * np.arange(len(edges_in_window))
+    return time, hit, starts
+
+
+@pytest.mark.parametrize("pattern", [[1, 2, 1, 0, 3], [3, 0, 1, 2, 1]])
+def test_edges_per_hit_known_answer(pattern):
+    time, hit, starts = hit_record(pattern)
+    counts = double_count.edges_per_hit(time, hit, 1.8, starts, 1e-6)
+    assert list(counts) == pattern
+    figures = dict(double_count.count_figures(counts))
+    assert figures["hits"] == 5 and figures["double_hits"] == 2
+    assert figures["double_fraction"] == pytest.approx(0.4)
+    assert figures["missed_hits"] == 1
+
+
+def test_falling_edges_are_not_counted():
+    time, hit, starts = hit_record([1, 1])
+    counts = double_count.edges_per_hit(time, 1.8 - hit, 1.8, starts, 1e-6)
+    assert list(counts) == [1, 1]
+    hit[time < 0.12e-6] = 1.8
+    assert list(double_count.edges_per_hit(time, hit, 1.8, starts, 1e-6)) == [0, 1]
+
+
+def test_short_record_fails():
+    time, hit, starts = hit_record([1, 1, 1])
+    with pytest.raises(measure.MeasureError):
+        double_count.edges_per_hit(time, hit, 1.8, starts + 1e-6, 1e-6)
