@@ -75,9 +75,9 @@ XMCL trim_p clamp comp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1
 
 * Low clamp gate
 * Two diodes at about 12 nA copy the output inverter's threshold (MON) and
-* the clamp's own threshold, each at a tenth of the density that sets them
-* in use, so the clamp engages 0.2 V below the trip at every corner and
-* stays off at the trip.
+* the clamp's own threshold at a far lower density than either works at,
+* so the clamp engages about 0.2 V below the trip at every corner and stays
+* off at the trip.
 XMR1 clamp     vbd       vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMR2 clamp     clamp     clamp_low vss sky130_fd_pr__nfet_01v8 W=4 L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR3 clamp_low clamp_low vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
