@@ -19,7 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HITS      = 200
 SPACING   = 1.5e-6
 FIRST     = 6e-6
-SAMPLE    = 4e-9
+SAMPLE    = 8e-9
 SEED      = 7
 CHARGE    = 2800
 VTH_STEP  = 28e-3
@@ -53,6 +53,18 @@ def edges_per_hit(time, hit, supply, starts, spacing):
     edges = measure.crossings(time, hit, 0.5 * supply)
     return np.array([np.count_nonzero((edges >= start) & (edges < start + spacing))
                      for start in starts])
+
+
+def peak_spread(time, out, starts, rise=0.3e-6, before=0.1e-6):
+    """Standard deviation of the hit heights above the baseline before each."""
+    heights = []
+    for start in starts:
+        base = (time >= start - before) & (time < start)
+        pulse = (time >= start) & (time < start + rise)
+        if np.count_nonzero(base) < 2 or np.count_nonzero(pulse) < 2:
+            raise MeasureError(f"hit at {start:.3e} s has too few samples")
+        heights.append(np.max(out[pulse]) - np.mean(out[base]))
+    return float(np.std(heights))
 
 
 def count_figures(counts):
@@ -157,7 +169,7 @@ Cvth    vth 0 0.5p
 
 * Sensor, seeded series noise and the hits
 .model leakage d(is=100p n=1 xti=0 eg=1e-3 cjo=0 rs=0)
-Vn      cold 0 dc 0 trrandom(2 {sample} 0 0 {sigma})
+Vn      cold 0 dc 0 trrandom(2 {sample} 0 {sigma} 0)
 Cdet    in cold 100f
 Vsensor anode 0 -1
 Dleak   anode in leakage
@@ -200,7 +212,7 @@ def noise_run(folder):
     index = measure.nearest_pulse(pulses, 1000)
     _, height, _, _ = measure.pulse_response(time, out, pulses, index)
     sigma, total = noise_sigma(frequency, output, input_referred, SAMPLE)
-    return sigma, total / (height / pulses[index][2])
+    return sigma, total, height / pulses[index][2]
 
 
 def trip_run(folder):
@@ -226,19 +238,20 @@ def hit_run(folder, sigma, trip):
                                    data="hits.data"))
     time, vdd, hit, out, vth = measure.read_table(os.path.join(folder, "hits.data"), 5)
     starts = FIRST + SPACING * np.arange(HITS)
-    return edges_per_hit(time, hit, np.max(vdd), starts, SPACING)
+    return edges_per_hit(time, hit, np.max(vdd), starts, SPACING), peak_spread(time, out, starts)
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        sigma, noise_e = noise_run(folder)
+        sigma, noise, volts_per_electron = noise_run(folder)
         trip = trip_run(folder)
-        counts = hit_run(folder, sigma, trip)
+        counts, spread = hit_run(folder, sigma, trip)
     except (MeasureError, KeyError, OSError) as error:
         print(f"double_count.py: {error}", file=sys.stderr)
         return 1
-    figures = [("noise_e", noise_e), ("sigma_mv", sigma * 1e3), ("trip_mv", trip * 1e3)]
+    figures = [("noise_e", noise / volts_per_electron), ("sigma_mv", sigma * 1e3),
+               ("trip_mv", trip * 1e3), ("height_spread_e", spread / volts_per_electron)]
     for name, value in figures + count_figures(counts):
         print(f"{name} = {value:.6g}")
     return 0

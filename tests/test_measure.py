@@ -552,3 +552,15 @@ def test_short_record_fails():
     time, hit, starts = hit_record([1, 1, 1])
     with pytest.raises(measure.MeasureError):
         double_count.edges_per_hit(time, hit, 1.8, starts + 1e-6, 1e-6)
+
+
+def test_peak_spread_known_answer():
+    time = np.arange(0, 10e-6, 1e-9)
+    out = np.full_like(time, 0.6)
+    starts = np.array([1e-6, 3e-6, 5e-6, 7e-6])
+    for start, height in zip(starts, [0.050, 0.054, 0.046, 0.050]):
+        out[(time >= start + 50e-9) & (time < start + 60e-9)] += height
+    spread = double_count.peak_spread(time, out, starts)
+    assert spread == pytest.approx(np.std([0.050, 0.054, 0.046, 0.050]), rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        double_count.peak_spread(time, out, np.array([12e-6]))
