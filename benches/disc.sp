@@ -9,7 +9,17 @@ disc bench: trip point, trim transfer, recovery, delay and idle current
 
 .include ../circuits/disc.spice
 .include ../circuits/trimdac.spice
+.include ../circuits/repbias.spice
 .include global_reference.spice
+
+* ----------------------------------------------------------------------------
+* Stand-in of the clocked reference capacitor
+* ----------------------------------------------------------------------------
+
+.param fclk  = 10e6
+.param cref  = {sw_cap_mim_ca * (4.22 + sw_cap_mim_dw * 1e6) * (4.22 + sw_cap_mim_dw * 1e6)}
+.param rsc_w = 1
+.param rsc_l = {rsc_w / (sw_sky130_fd_pr__res_high_po_rs * fclk * cref) - 0.247}
 
 * ----------------------------------------------------------------------------
 * Parameters
@@ -27,12 +37,12 @@ Vdisc  vdd      vdd_disc 0
 Vdac   vdd      vdd_dac  0
 Vgnd   gnd_dac  0  0
 
-* Bias stand-ins for the replica bias: vbd diode W=1 L=2 at 250 nA and
-* vbt diode W=1 L=4 at 100 nA.
-Ibd    vbd      0    250n
-XMBD   vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Ibt    vdd      vbt  100n
-XMBT   vbt vbt 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Bias from the replica bias itself, with the poly resistor of the noise
+* and loop benches in place of the clocked Cref, so that vbd and vbt sit
+* where the channel puts them at each corner
+Ibias  vdd      ibias  1u
+Xbias  ibias 0 vgf vbl vcasn vcasp vbp vbd vbt vdd 0 sc repbias_core
+Xrsc   sc 0 0 sky130_fd_pr__res_high_po w={rsc_w} l={rsc_l}
 
 * Amplifier baseline
 * Both inputs sit at the level of the global baseline reference, a replica

@@ -69,8 +69,10 @@ XMMB comp mirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58
 * low clamp conducts from comp to trim_p whenever its gate is a threshold
 * above trim_p. Gated from the tail, which follows the input level, it drew
 * 10 nA there behind the amplifier's baseline and cut the first-stage gain
-* from 5 to 2.7 (ss, cold: 2.1).
-XMCH comp comp trim_p vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* from 5 to 2.7 (ss, cold: 2.1). The high clamp is an lvt diode, so it
+* holds comp about 0.4 V above trim_p, near enough to the trip for comp to
+* come back within 400 ns at ss and 70 C.
+XMCH comp comp trim_p vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCL trim_p clamp comp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Low clamp gate
