@@ -55,7 +55,7 @@ DOUBLE_COUNT_CORNERS := tt_1v80_27C,ff_1v89_70C
 double-count:
 	@mkdir -p build/double_count
 	signoff sim benches/double_count.toml double_count --corner $(DOUBLE_COUNT_CORNERS) -j 2 \
-	    --out build/double_count 2>&1 | tee build/double_count/summary.txt
+	    --out build/double_count/runs 2>&1 | tee build/double_count/summary.txt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
