@@ -163,7 +163,7 @@ let ptat_reference_ua = (abs(ptat_reference_0) + abs(ptat_reference_1) + abs(pta
 meas tran start_up_0 avg @m.xpixel.xbias.xcore.xsl.msky130_fd_pr__pfet_01v8[id] from=6u to=7u
 let start_up_ua = (abs(start_up_0))*1e6
 let static_ua = amplifier_ua + disc_first_ua + disc_second_ua + ibias_stack_ua + vbp_stack_ua + vbd_diode_ua + vcasn_branch_ua + vcasp_branch_ua + dac_bias_ua + input_replica_ua + ptat_reference_ua + start_up_ua
-let switching_ua = supply_ua + 1 - static_ua
+let switching_ua = supply_ua - static_ua
 print supply_ua switching_ua
 print amplifier_ua
 print disc_first_ua
