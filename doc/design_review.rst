@@ -102,9 +102,11 @@ those that held, with what was done about each.
    * - 1
      - Noise on the falling edge of a hit can cross the threshold twice,
        and the noiseless channel transient never shows it.
-     - Still open. Falling-edge hysteresis enabled with the threshold step
-       and a model that reports double counts with the amplifier noise are
-       not built yet. Listed as pending (double_count).
+     - Shown by a run. ``make double-count`` drives 200 hits through the
+       transistor channel with seeded noise sized from the channel's own
+       .noise run, and no hit gave a second rising edge at tt_1v80_27C or
+       ff_1v89_70C (Double counts in noise, section 2). No falling-edge
+       hysteresis is added.
    * - 2
      - With a static clock the switched Cref carries no current, so .noise
        and the loop probe linearise a collapsed amplifier.
