@@ -20,8 +20,10 @@ Failure
   ================  ===================  ===================  ===================
 
   The sigma of ln tau_f is 0.20, 0.23 and 0.17 at tt, ss and ff. Without
-  the coupling and with the old Cref (note 15) 4 of 10 samples passed at
-  tt.
+  the coupling and with the old Cref, 4 of 10 samples passed at tt. A Cf
+  2.5 % larger, with Cref re-centred to keep tau_f, passed 7, 7 and 2 of
+  10 samples, and the slowest sample still reached 26.10 mV/ke at ff, so
+  it was not kept.
 
 Cause
   The coupling cut the return from about 11 to about 10.5 times the
