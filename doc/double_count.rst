@@ -68,13 +68,13 @@ The table below gives the figures of the run
    * - tt_1v80_27C
      - 119.5
      - 0.317
-     - 138.7
+     - 122.8
      - 0 of 200
      - 0
    * - ff_1v89_70C
      - 123.2
      - 0.349
-     - 139.7
+     - 136.9
      - 0 of 200
      - 0
 
