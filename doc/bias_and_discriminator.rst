@@ -278,8 +278,8 @@ signoff/pixel.toml power --corner tt_1v80_27C,ss_1v71_m20C,ff_1v89_70C -j 2
      - 0.02
    * - Switching and leakage (rest)
      - 0.63
-     - 0.49
-     - 0.90
+     - 0.54
+     - 0.83
    * - Total
      - 13.62
      - 12.98
