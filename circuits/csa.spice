@@ -29,11 +29,11 @@ XM4f  n2    vbph  vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.
 
 * Load bias hold
 * The switch joins the M4 gates to vbp while the amplifier is held in reset.
-* Released, only the long lvt chain links them: its gates sit on vss and its
-* well on vbp, so it conducts between about 6 Mohm (ff, hot) and 0.2 Gohm
-* (ss, cold), which puts the hold corner below 40 kHz and keeps the mirror
-* noise of vbp out of the amplifier's band. Its junctions face its own well,
-* so the solver's junction conductance cannot pull the held level.
+* Released, only the long lvt chain links them. Its gates sit on vss and
+* its well on vbp, so it conducts in weak to moderate inversion, and with
+* the hold capacitor it keeps the mirror noise of vbp out of the
+* amplifier's band (it passes most at ff and 70 C). Its junctions face its
+* own well, so the solver's junction conductance cannot pull the held level.
 XMhs  vbp   rst   vbph  vss  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26
 XMhd  vbph  rst_n vbph  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
 XMh0  vbp   vss   hr1   vbp  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42

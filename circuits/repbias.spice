@@ -20,8 +20,8 @@ XMlb  bl1     vbl     bl2     vss  sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16
 XMlc  bl2     vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Sinks from vbl
-* Nbp at W 1.75 L 15 draws about 160 nA, which the load stack turns into
-* 6.0 uA in M1 at typical.
+* Nbp at W 1.75 L 15 draws about 180 nA, which the load stack turns into
+* 6.0 uA in M1 at typical. Ncp feeds the PMOS cascode diode with 35 nA.
 XNbp  vbp     vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=1.75 L=15   ad=0.508 as=0.508 pd=4.08 ps=4.08
 XNbd  vbd     vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=1.7  L=12   ad=0.493 as=0.493 pd=3.98 ps=3.98
 XNcp  cpraw   vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -30,9 +30,9 @@ XNcp  cpraw   vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=20   ad=0.14
 * Five units of M4 in series at the Nbp current give the gate voltage of one
 * unit at about five times that current, so the six parallel units of M4
 * carry 6 uA. The amplifier filters vbp on its own hold capacitor, which
-* the stack charges during the reset. A mirror ratio of 33 keeps the stack
-* settled to 0.1 mV within the reset time and halves the reference noise
-* that reaches the load.
+* the stack charges during the reset. A mirror ratio of 33 instead of 67
+* settles the stack within the reset time with that capacitor on it, and
+* halves the reference noise that reaches the load.
 XPbp0 bp1     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPbp1 bp2     vbp     bp1     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPbp2 bp3     vbp     bp2     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,6 +56,11 @@ XTcnp  cnraw   vss     vcasn   vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=4    ad=0.1
 XCcn  vcasn   vdd     sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 
 * PMOS cascode bias
+* One long diode below vdd, two W 0.5 L 20 in series. Its regular PMOS
+* threshold, less the lvt threshold of M3 with its body effect, leaves M4
+* 0.47 to 0.69 V of drain-source voltage at the CI corners, and its sink
+* sits at 0.47 to 0.74 V, well in saturation. Two stacked W 4 diodes put
+* vcasp near vss and the sink in triode.
 XPcpa cp1     cpraw   vdd     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPcpb cpraw   cpraw   cp1     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
 XTcpn  cpraw   vdd     vcasp     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58

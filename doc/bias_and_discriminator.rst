@@ -99,8 +99,9 @@ are met.
 M3 is a pfet_01v8_lvt (W 8, L 0.5), and vcasp is one long PMOS diode
 (two W 0.5 L 20 in series) below vdd, fed with about 35 nA from vbl. The
 regular PMOS threshold of the diode, less the lvt threshold of M3 with its
-body effect, leaves M4 about 0.45 V of drain-source voltage, and the sink
-of the generator sits near 0.5 V, well in saturation.
+body effect, leaves M4 0.47 to 0.69 V of drain-source voltage at the CI
+corners, and the sink of the generator sits at 0.47 to 0.74 V, well in
+saturation.
 
 The margins bench prints the saturation margin, the magnitude of the
 drain-source voltage less that of the saturation voltage, of M1 to M4 just
