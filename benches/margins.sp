@@ -2,7 +2,8 @@ saturation margins of the amplifier devices
 * ============================================================================
 * margins.sp                 cascode margins at baseline and peak
 * ============================================================================
-* Device probes need the schematic names: run with signoff sim --schematic.
+* Device probes follow the schematic names, which an extracted netlist
+* renumbers.
 
 * ----------------------------------------------------------------------------
 * Include

@@ -2,7 +2,8 @@ supply current of the channel by branch
 * ============================================================================
 * power.sp                   supply current of the channel by branch
 * ============================================================================
-* Device probes need the schematic names: run with signoff sim --schematic.
+* Device probes follow the schematic names, which an extracted netlist
+* renumbers.
 
 * ----------------------------------------------------------------------------
 * Include
