@@ -47,15 +47,20 @@ $(BENCHES): build/sar_cal.vvp
 # Crossing corners, outside CI
 # ----------------------------------------------------------------------------
 CROSSINGS        := ss_1v71_70C,ff_1v71_70C,ff_1v89_m20C,ss_1v71_m20C_low,ff_1v89_70C_high
-CROSSING_BENCHES := pulse disc channel
+CROSSING_BENCHES := pulse disc channel startup calibration
 
-crossings: build/sar_cal.vvp
+# A missed row prints and the next bench still runs, because the target
+# records the crossings rather than gating them.
+crossings: build/sar_cal.vvp layout
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	    echo "== $$bench"; \
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
 	        --out build/crossings/$$bench || true; \
 	done 2>&1 | tee build/crossings/summary.txt
+	@echo "== margins" | tee -a build/crossings/summary.txt
+	@signoff sim benches/crossings_operating.toml margins --corner $(CROSSINGS) -j $(JOBS) \
+	    --out build/crossings/margins 2>&1 | tee -a build/crossings/summary.txt || true
 
 # ----------------------------------------------------------------------------
 # Double counts in seeded noise, outside CI

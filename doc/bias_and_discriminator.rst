@@ -108,7 +108,7 @@ drain-source voltage less that of the saturation voltage, of M1 to M4 just
 before a 10,000-electron pulse and at its peak, and the worst margin of the
 generator's sink. Rows of the project hold M3 and M4 to at least 0.2 V at
 the peak and the sink to at least 0.1 V at the CI corners. The table below
-is from ``signoff sim benches/crossings.toml margins --corner <three CI
+is from ``signoff sim benches/crossings_operating.toml margins --corner <three CI
 corners and five crossings> -j 2 --schematic``; margins are in volts.
 
 .. list-table::
@@ -218,7 +218,7 @@ The power bench prints the mean supply current at the operating point, by
 branch from the devices' own currents, and what is left over as the
 switching of the clock phases and logic. The bench reference current is
 drawn from VDD and counts. The table below is from ``signoff sim
-signoff/pixel.toml power --corner tt_1v80_27C,ss_1v71_m20C,ff_1v89_70C -j 2
+signoff/operating.toml power --corner tt_1v80_27C,ss_1v71_m20C,ff_1v89_70C -j 2
 --schematic``, in microamperes.
 
 .. list-table::
