@@ -18,14 +18,19 @@ CSA = {
     #  name     model         W     L     fingers  drain    gate    source  body
     "M1":   ("nfet_01v8",     8,    1,    1,  ("n1",    "in",    "vss",   "vss")),
     "M2":   ("nfet_01v8",     4,    0.5,  1,  ("drain", "vcasn", "n1",    "vss")),
-    "M3":   ("pfet_01v8",     4,    0.5,  1,  ("drain", "vcasp", "n2",    "vdd")),
-    "M4a":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
-    "M4b":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
-    "M4c":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
-    "M4d":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
-    "M4e":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
-    "M4f":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
-    "Mf":   ("nfet_01v8",     0.42, 0.5,  1,  ("out",   "vgf",   "in",    "vss")),
+    "M3":   ("pfet_01v8_lvt", 8,    0.5,  2,  ("drain", "vcasp", "n2",    "vdd")),
+    "M4a":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbph",  "vdd",   "vdd")),
+    "M4b":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbph",  "vdd",   "vdd")),
+    "M4c":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbph",  "vdd",   "vdd")),
+    "M4d":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbph",  "vdd",   "vdd")),
+    "M4e":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbph",  "vdd",   "vdd")),
+    "M4f":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbph",  "vdd",   "vdd")),
+    "Mhs":  ("nfet_01v8",     0.84, 0.15, 1,  ("vbp",   "rst",   "vbph",  "vss")),
+    "Mhd":  ("nfet_01v8",     0.42, 0.15, 1,  ("vbph",  "rst_n", "vbph",  "vss")),
+    "Mh0":  ("pfet_01v8_lvt", 0.42, 20,   1,  ("vbp",   "vss",   "hr1",   "vbp")),
+    "Mh1":  ("pfet_01v8_lvt", 0.42, 20,   1,  ("hr1",   "vss",   "hr2",   "vbp")),
+    "Mh2":  ("pfet_01v8_lvt", 0.42, 20,   1,  ("hr2",   "vss",   "vbph",  "vbp")),
+    "Mf":   ("nfet_01v8",     3.36, 0.5,  1,  ("out",   "vgf",   "in",    "vss")),
     "Mra":  ("nfet_01v8",     0.84, 0.15, 1,  ("out",   "rst",   "mid",   "vss")),
     "Mrb":  ("nfet_01v8",     0.84, 0.15, 1,  ("mid",   "rst",   "in",    "vss")),
     "Mrd":  ("nfet_01v8",     0.42, 0.15, 1,  ("in",    "rst_n", "in",    "vss")),
@@ -38,7 +43,9 @@ CSA = {
 CSA_CAPS = {
     "Cfa":  (2.63, 2.63, "mid", "out"),
     "Cfb":  (2.63, 2.63, "mid", "in"),
-    "Cgf":  (5,    5,    "vgf", "vdd"),
+    "Ch":   (10,   10,   "vbph", "vss"),
+    "Cgf":  (3,    3,    "vgf", "vdd"),
+    "Cgc":  (2.7,  2.7,  "vgf", "out"),
 }
 
 DISC = {
@@ -77,8 +84,11 @@ DISC = {
     "MNB3": ("nfet_01v8",        1,    2,    1,  ("comp",   "trim_p", "vss",    "vss")),
     "MMA":  ("pfet_01v8",        2,    2,    1,  ("mirror", "mirror", "vdd",    "vdd")),
     "MMB":  ("pfet_01v8",        2,    2,    1,  ("comp",   "mirror", "vdd",    "vdd")),
-    "MCH":  ("nfet_01v8",        0.42, 0.15, 1,  ("comp",   "comp",   "trim_p", "vss")),
-    "MCL":  ("nfet_01v8",        0.42, 0.5,  1,  ("trim_p", "tail",   "comp",   "vss")),
+    "MCH":  ("nfet_01v8_lvt",    0.42, 0.5,  1,  ("comp",   "comp",   "trim_p", "vss")),
+    "MCL":  ("nfet_01v8",        0.42, 0.5,  1,  ("trim_p", "clamp",  "comp",   "vss")),
+    "MR1":  ("pfet_01v8",        0.5,  20,   1,  ("clamp",  "vbd",    "vdd",    "vdd")),
+    "MR2":  ("nfet_01v8",        4,    0.5,  4,  ("clamp",  "clamp",  "clamp_low", "vss")),
+    "MR3":  ("nfet_01v8",        4,    0.15, 4,  ("clamp_low", "clamp_low", "vss", "vss")),
     "MS":   ("pfet_01v8",        0.5,  20,   1,  ("starve", "vss",    "vdd",    "vdd")),
     "MOP":  ("pfet_01v8",        0.42, 0.15, 1,  ("hit",    "comp",   "starve", "vdd")),
     "MON":  ("nfet_01v8",        1,    0.15, 1,  ("hit",    "comp",   "vss",    "vss")),
@@ -99,17 +109,22 @@ DISC = {
 # takes its tap net to that net's track. spread, in nm, moves a device's
 # contacts away from its gates.
 
-# drain is the one net that both rows reach, so M2 and M3 meet on a short
-# track. in and out keep seven tracks apart.
+# drain, vss and the two ends of the load bias hold are the nets that both
+# rows reach, so they sit in the middle. in and out keep seven tracks
+# apart. The hold chain stands right of the top row on a well at vbp, and
+# the hold plate Ch lies right of the other plates. Cgc sits under Cf's
+# plate that faces in, next to Mf, and shares the out plate of the other.
 CSA_PLAN = {
-    "bottom":   [("vss", ["M1", "M2", "Mrd", "Mrb", "Mrm", "Min", "Mra", "Mf"])],
-    "top":      [("vdd", ["Mip", "M3", "M4a+M4b+M4c+M4d+M4e+M4f"])],
+    "bottom":   [("vss", ["M1", "M2", "Mrd", "Mrb", "Mrm", "Min", "Mra", "Mhs", "Mhd", "Mf"])],
+    "top":      [("vdd", ["Mip", "+0.1", "M3", "+0.1", "M4a+M4b+M4c+M4d+M4e+M4f"])],
+    "chain":    ("vbp", ["Mh0", "Mh1", "Mh2"]),
     "nets_n":   ["in", "n1", "vgf", "vcasn", "rst", "rst_n", "mid", "out"],
-    "nets_mid": ["drain"],
-    "nets_p":   ["rst", "rst_n", "vcasp", "n2", "vbp", "vdd"],
+    "nets_mid": ["vss", "vbp", "drain", "vbph"],
+    "nets_p":   ["rst", "rst_n", "vcasp", "n2", "vdd"],
     "right":    [],
-    "ties":     ["Mip"],
-    "caps":     ["Cfb", "Cfa", "Cgf"],
+    "ties":     ["Mip", "Min"],
+    "caps":     ["Cfb", "Cfa", "Cgf", "Ch"],
+    "below":    "Cgc",
 }
 
 # The input pair is ABBA between dummies, in its own well at the tail. The
@@ -121,14 +136,15 @@ CSA_PLAN = {
 DISC_PLAN = {
     "bottom":   [("vss", ["MDA1", "MXA1", "MDB1", "MXB1", "MDA2", "MXA2", "MDB2", "MXB2",
                           "MDA3", "MXA3", "MDB3", "MXB3", "MDA4", "MDB4",
-                          "MNA1+MNA2+MNA3", "MNB1+MNB2+MNB3", "MCH", "MCL", "MON"]),
+                          "MNA1+MNA2+MNA3", "MNB1+MNB2+MNB3", "+0.1", "MCH", "+0.1", "MCL", "MR2", "MR3",
+                          "MON"]),
                  ("vdd", ["MOP", "MMB", "MMA"])],
     "top":      [("tail", ["DP1", "MPA1", "MPB1", "MPB2~", "MPA2~", "DP2~"]),
-                 ("vdd", ["MT1+MT2+MT3+MT4+MT5+MT6", "MS"])],
-    "nets_n":   ["comp", "", "vss", "mirror", "hit", "starve", "vdd", "tail", "trim_p", ""],
+                 ("vdd", ["MT1+MT2+MT3+MT4+MT5+MT6", "MS", "MR1"])],
+    "nets_n":   ["comp", "", "vss", "clamp", "clamp_low", "mirror", "hit", "starve", "vdd", "tail", "trim_p", ""],
     "nets_mid": ["trim_n"],
-    "nets_p":   ["", "trim_p", "vss", "starve", "tail", "vdd", "vbd", "inn", "inp"],
-    "right":    ["vss", "starve", "vdd", "tail"],
+    "nets_p":   ["", "trim_p", "vss", "starve", "tail", "vdd", "clamp", "vbd", "inn", "inp"],
+    "right":    ["vss", "starve", "vdd", "tail", "clamp"],
     "ties":     ["MON", "MMA", "MS", "DP1", "DP2"],
     "spread":   {"MNB1": 250, "MCH": 250,
                  "MPA1": 250, "MPA2": 250, "MPB1": 250, "MPB2": 250, "DP1": 250, "DP2": 250},
@@ -168,6 +184,8 @@ TRACK_PITCH = 500
 CHANNEL_GAP = 650     # diffusion edge to the first track
 MIM_GAP     = 1600    # capm to capm, over Magic's 1.34 um from foreign met3
 PAD         = 520     # met3 landing of a top plate
+CHAIN_PITCH = 1400    # device to device in a series chain
+CHAIN_SHIFT = 700     # last device of a chain, past the others' contacts
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -298,8 +316,17 @@ class Core:
         x0, x1 = placed[0].x0, placed[-1].x1
         implant = "nsdm" if placed[0].model.startswith("nfet") else "psdm"
         self.canvas.box(implant, x0 - 125, edge + side * 125, x1 + 125, edge - side * (depth + 125))
-        if "lvt" in placed[0].model:
-            self.canvas.box("lvtn", x0 - 180, edge + side * 180, x1 + 180, edge - side * (depth + 180))
+        runs = []
+        for device in placed:
+            if "lvt" not in device.model:
+                continue
+            if runs and runs[-1][-1] is placed[placed.index(device) - 1]:
+                runs[-1].append(device)
+            else:
+                runs.append([device])
+        for run in runs:
+            deepest = max(device.depth for device in run)
+            self.canvas.box("lvtn", run[0].x0 - 180, edge + side * 180, run[-1].x1 + 180, edge - side * (deepest + 180))
         return placed
 
     def draw_tap(self, placed, edge, side, well):
@@ -362,25 +389,114 @@ class Core:
                     sys.exit(f"{self.name}: {net} and {other} meet at {box.center()}; reorder the rows")
                 self.canvas.box("met1", min(box.right, neighbour.right), low, max(box.left, neighbour.left), high)
 
+    # Series chain ----------------------------------------------------------
+
+    def draw_chain(self, net, names, x, edge, side, tracks):
+        """Long devices in series, stacked away from the channel on a well of their own, tapped at the left.
+
+        Each joint between two devices is at the end where the previous
+        joint is not. The last device moves right by CHAIN_SHIFT so that
+        its outer contact drops to the channel past the others.
+        """
+        c = self.canvas
+        terminals = [self.devices[name][4] for name in names]
+        ends, joint_right = [], True
+        for k, (drain, _, source, _) in enumerate(terminals):
+            if k + 1 < len(names):
+                shared = {drain, source} & {terminals[k + 1][0], terminals[k + 1][2]}
+                if len(shared) != 1:
+                    sys.exit(f"{self.name}: {names[k]} and {names[k + 1]} are not in series")
+                inner = shared.pop()
+                outer = source if inner == drain else drain
+                ends.append((outer, inner) if joint_right else (inner, outer))
+                joint_right = not joint_right
+            else:
+                inner = ends[-1][0] if joint_right else ends[-1][1]
+                outer = source if inner == drain else drain
+                ends.append((inner, outer) if joint_right else (outer, inner))
+        if ends[-1][1] == inner and len(names) > 1:
+            sys.exit(f"{self.name}: the chain {names} must end on its right")
+
+        start = x + TAP_HEIGHT + TAP_GAP
+        placed = []
+        for k, name in enumerate(names):
+            drain = terminals[k][0]
+            shift = CHAIN_SHIFT if k == len(names) - 1 and k > 0 else 0
+            device = Transistor(c, name, self.devices[name], start + shift, edge - side * k * CHAIN_PITCH,
+                                side, ends[k][0] == drain)
+            if device.body != net or not device.model.startswith("pfet"):
+                sys.exit(f"{self.name}: {name} does not belong in the {net} well")
+            placed.append(device)
+        first, last = placed[0], placed[-1]
+        far = edge - side * ((len(names) - 1) * CHAIN_PITCH + first.depth)
+        low, high = min(edge, far), max(edge, far)
+
+        # Joints, and the two outer ends down to their tracks
+        for k in range(len(placed) - 1):
+            column = 1 if k % 2 == 0 else 0
+            (_, xa, la, ha), (_, xb, lb, hb) = placed[k].stubs[column], placed[k + 1].stubs[column]
+            self.wires.append((ends[k][column], db.Box(min(xa, xb) - STUB // 2, min(la, lb),
+                                                       max(xa, xb) + STUB // 2, max(ha, hb))))
+            c.box("met1", min(xa, xb) - STUB // 2, min(la, lb), max(xa, xb) + STUB // 2, max(ha, hb))
+        for device, column in ((first, 0), (last, 1)):
+            end, cx, stub_low, stub_high = device.stubs[column]
+            self.wire(end, cx, tracks[end] + side * 160, stub_high if side < 0 else stub_low)
+            self.via(end, cx, tracks[end])
+        for device in placed:
+            for gate, gx, y in device.gates:
+                self.wire(gate, gx, y, tracks[gate] + side * 160)
+                self.via(gate, gx, tracks[gate])
+
+        # Implants and the well
+        x1 = last.x1
+        c.box("psdm", start - 125, low - 125, x1 + 125, high + 125)
+        if "lvt" in first.model:
+            c.box("lvtn", start - 180, low - 180, x1 + 180, high + 180)
+        # Taps up the left side and along the far side, within 15 um of every diffusion
+        tap_x = x + TAP_HEIGHT // 2
+        rail = high + TAP_GAP + TAP_HEIGHT // 2 if side < 0 else low - TAP_GAP - TAP_HEIGHT // 2
+        bottom, top = min(low, rail - TAP_HEIGHT // 2), max(high, rail + TAP_HEIGHT // 2)
+        c.box("tap", x, bottom, x + TAP_HEIGHT, top)
+        c.box("tap", x, rail - TAP_HEIGHT // 2, x1, rail + TAP_HEIGHT // 2)
+        c.column("licon", tap_x, low + 100, high - 100, CONTACT, 340)
+        c.row("licon", rail, x + TAP_HEIGHT + 100, x1 - 100, CONTACT, 340)
+        c.box("li", tap_x - 85, bottom, tap_x + 85, top)
+        c.box("li", x, rail - 85, x1, rail + 85)
+        c.column("mcon", tap_x, low + 100, high - 100, CONTACT, 360)
+        c.row("mcon", rail, x + TAP_HEIGHT + 100, x1 - 100, CONTACT, 360)
+        c.box("nsdm", x - 125, bottom - 125, x + TAP_HEIGHT + 125, top + 125)
+        c.box("nsdm", x - 125, rail - TAP_HEIGHT // 2 - 125, x1 + 125, rail + TAP_HEIGHT // 2 + 125)
+        self.wire(net, tap_x, tracks[net] + side * 160, top if side < 0 else bottom)
+        self.wires.append((net, db.Box(x, rail - RAIL // 2, x1, rail + RAIL // 2)))
+        c.box("met1", x, rail - RAIL // 2, x1, rail + RAIL // 2)
+        self.via(net, tap_x, tracks[net])
+        c.box("nwell", x - 305, bottom - 180, x1 + 305, top + 180)
+        return x1
+
     # MIM plates ------------------------------------------------------------
 
-    def mim(self, x0, y0, width, length, top, bottom):
-        """One plate, its top contacts and its bottom tab into the channel; returns the plate's box."""
+    def plate(self, x0, y0, width, length):
+        """One plate and its top contacts; returns the plate's box."""
         c = self.canvas
-        w, l = um(width), um(length)
-        x1, y1 = x0 + w, y0 + l
+        x1, y1 = x0 + um(width), y0 + um(length)
         c.box("capm", x0, y0, x1, y1)
         c.box("met3", x0 - 140, y0 - 140, x1 + 140, y1 + 140)
         c.box("met4", x0, y0, x1, y1)
         for vx in self.grid(x0 + 140, x1 - 140):
             for vy in self.grid(y0 + 140, y1 - 140):
                 c.square("via3", vx, vy, 200)
-        tx, ty = (x0 + x1) // 2, self.any_track(bottom)
-        edge = y1 + 140 if ty > y1 else y0 - 140
-        c.box("met3", tx - 200, edge, tx + 200, ty + (200 if ty > y1 else -200))
+        return db.Box(x0, y0, x1, y1)
+
+    def mim(self, x0, y0, width, length, top, bottom, tab_x=None):
+        """One plate with its bottom tab into the channel, at tab_x or in the middle; returns the plate's box."""
+        c = self.canvas
+        box = self.plate(x0, y0, width, length)
+        tx, ty = box.center().x if tab_x is None else tab_x, self.any_track(bottom)
+        edge = box.top + 140 if ty > box.top else box.bottom - 140
+        c.box("met3", tx - 200, edge, tx + 200, ty + (200 if ty > box.top else -200))
         c.square("via2", tx, ty, 200)
         self.links.setdefault((bottom, ty), []).append(tx)
-        return db.Box(x0, y0, x1, y1)
+        return box
 
     def landing(self, net, x, y):
         """Metal4 from (x, y) to the net's track, down to metal2 through a met3 landing."""
@@ -402,12 +518,14 @@ class Core:
     def any_track(self, net):
         return self.tracks_n.get(net, self.tracks_p.get(net))
 
-    def draw_caps(self, bottom_end, top_end, p_edge):
-        """Cf's plates side by side right of the bottom row, the other plates in a row right of the top row.
+    def draw_caps(self, bottom_end):
+        """The plates in a line right of the bottom row, Cf's two plates first.
 
         The two plates of Cf share one top strap from the middle of the gap
-        between them, so both see the same wiring. Every other plate lands
-        its top plate just right of itself.
+        between them, so both see the same wiring. The plate named in below
+        sits under the first of them and shares the bottom plate of the
+        second, and its top plate lands left of the pair. Every further
+        plate rises to both of its tracks from its top edge.
         """
         c = self.canvas
         first, second, *others = (self.caps[name] for name in self.plan["caps"])
@@ -419,14 +537,25 @@ class Core:
         c.box("met4", left.right - 200, centre - 200, right.left + 200, centre + 200)
         self.landing(first[2], (left.right + right.left) // 2, centre)
 
-        x = top_end + 1000
+        # Plate under the pair
+        if self.plan.get("below"):
+            width, length, top, bottom = self.caps[self.plan["below"]]
+            if bottom != second[3]:
+                sys.exit(f"{self.name}: {self.plan['below']} must share the bottom plate of the second Cf plate")
+            box = self.plate(left.left, left.bottom - MIM_GAP - um(length), width, length)
+            c.box("met3", box.left - 140, box.bottom - 140, right.right + 140, box.top + 140)
+            c.box("met3", right.left - 140, box.top, right.right + 140, right.bottom)
+            centre, pad_x = box.center().y, left.left - 700
+            c.box("met4", pad_x - 200, centre - 200, box.left + 200, centre + 200)
+            self.landing(top, pad_x, centre)
+
+        # Further plates
+        x = right.right + MIM_GAP
         for plate in others:
-            box = self.mim(x, p_edge + TAP_GAP, *plate)
-            pad_x = box.right + 1340 + 140 + PAD // 2
-            centre = (box.top + box.bottom) // 2
-            c.box("met4", box.right - 200, centre - 200, pad_x + 200, centre + 200)
-            self.landing(plate[2], pad_x, centre)
-            x = pad_x + PAD // 2 + 1340 + 140
+            width, length, top, bottom = plate
+            box = self.mim(x, -TAP_GAP - um(length), width, length, top, bottom, tab_x=x + um(width) - 600)
+            self.landing(top, x + 600, box.top - 200)
+            x = box.right + MIM_GAP
 
     # Whole cell ------------------------------------------------------------
 
@@ -462,9 +591,14 @@ class Core:
         top = self.draw_row(plan["top"], x_start, p_edge, -1, self.tracks_p)
         rails = bottom + top
 
-        # MIM plates right of the rows
+        # Series chain right of the top row
+        if plan.get("chain"):
+            net, names = plan["chain"]
+            self.draw_chain(net, names, top[-1][2][1] + 1270 + 2 * 305 + 200, p_edge, -1, self.tracks_p)
+
+        # MIM plates right of the bottom row
         if plan["caps"]:
-            self.draw_caps(max(span[1] for _, _, span in bottom), max(span[1] for _, _, span in top), p_edge)
+            self.draw_caps(max(span[1] for _, _, span in bottom))
 
         # Columns joining a net's tracks on both sides, at the left or right end
         far_right = max(x for xs in self.links.values() for x in xs) + 600
