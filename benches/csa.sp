@@ -46,20 +46,20 @@ Rcp    vcasp   0       100k
 Ccp    vcasp   0       50f
 
 * Feedback gate, eight Mf copies on a copy of M1 at the amplifier current
-* The plain M1 copy sits about 5 mV below the bias's cascoded replica, so
-* 18 nA instead of the bias's 13 nA puts vgf 0.54 V above IN at typical,
-* as in the channel.
+* The copies have Mf's own size, as in the replica bias. The plain M1 copy
+* sits about 5 mV below the bias's cascoded replica, and 18 nA puts vgf
+* 0.48 V above IN at typical.
 Iin    vdd     inr     6u
 XM1r   inr inr 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Igf    vdd     vgf     18n
-XMf0   vgf vgf inr 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMf1   vgf vgf inr 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMf2   vgf vgf inr 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMf3   vgf vgf inr 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMf4   vgf vgf inr 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMf5   vgf vgf inr 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMf6   vgf vgf inr 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMf7   vgf vgf inr 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMf0   vgf vgf inr 0 sky130_fd_pr__nfet_01v8 W=3.36 L=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMf1   vgf vgf inr 0 sky130_fd_pr__nfet_01v8 W=3.36 L=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMf2   vgf vgf inr 0 sky130_fd_pr__nfet_01v8 W=3.36 L=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMf3   vgf vgf inr 0 sky130_fd_pr__nfet_01v8 W=3.36 L=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMf4   vgf vgf inr 0 sky130_fd_pr__nfet_01v8 W=3.36 L=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMf5   vgf vgf inr 0 sky130_fd_pr__nfet_01v8 W=3.36 L=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMf6   vgf vgf inr 0 sky130_fd_pr__nfet_01v8 W=3.36 L=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMf7   vgf vgf inr 0 sky130_fd_pr__nfet_01v8 W=3.36 L=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3
 
 * ----------------------------------------------------------------------------
 * Sensor
