@@ -107,24 +107,34 @@ DISC = {
 # free). A net with tracks on both sides is joined by a metal1 column at the
 # left end, or at the right end if listed in right. A device in ties also
 # takes its tap net to that net's track. spread, in nm, moves a device's
-# contacts away from its gates.
+# contacts away from its gates. A device in short keeps the metal1 of its
+# source and drain to one contact at the channel side, and local
+# interconnect carries the rest of the column. chain stacks long devices in
+# series in a well of their own right of the top row. caps lists the MIM
+# plates left to right after the bottom row, and the two in pair share one
+# top strap.
 
 # drain, vss and the two ends of the load bias hold are the nets that both
 # rows reach, so they sit in the middle. in and out keep seven tracks
-# apart. The hold chain stands right of the top row on a well at vbp, and
-# the hold plate Ch lies right of the other plates. Cgc sits under Cf's
-# plate that faces in, next to Mf, and shares the out plate of the other.
+# apart, and mid runs between the two reset lines, because every fF from
+# in or mid to out adds to Cf. Mf turns its out side towards the reset
+# switches and its in side towards Cfb, and keeps its metal1 short. Cgc
+# stands beside Cfa, whose bottom plate is out too, so no out plate faces
+# in. The hold chain stands right of the top row in a well at vbp, and
+# the hold plate Ch ends the line of plates.
 CSA_PLAN = {
-    "bottom":   [("vss", ["M1", "M2", "Mrd", "Mrb", "Mrm", "Min", "Mra", "Mhs", "Mhd", "Mf"])],
+    "bottom":   [("vss", ["M1", "M2", "Mhs", "Mhd", "Mrd", "Mrb", "Mrm", "Min", "Mra", "Mf~"])],
     "top":      [("vdd", ["Mip", "+0.1", "M3", "+0.1", "M4a+M4b+M4c+M4d+M4e+M4f"])],
     "chain":    ("vbp", ["Mh0", "Mh1", "Mh2"]),
-    "nets_n":   ["in", "n1", "vgf", "vcasn", "rst", "rst_n", "mid", "out"],
+    "nets_n":   ["in", "n1", "vgf", "vcasn", "rst", "mid", "rst_n", "out"],
     "nets_mid": ["vss", "vbp", "drain", "vbph"],
     "nets_p":   ["rst", "rst_n", "vcasp", "n2", "vdd"],
     "right":    [],
     "ties":     ["Mip", "Min"],
-    "caps":     ["Cfb", "Cfa", "Cgf", "Ch"],
-    "below":    "Cgc",
+    "caps":     ["Cfb", "Cfa", "Cgc", "Cgf", "Ch"],
+    "pair":     ("Cfb", "Cfa"),
+    "spread":   {"Mf": 250},
+    "short":    ["Mf"],
 }
 
 # The input pair is ABBA between dummies, in its own well at the tail. The
@@ -240,10 +250,10 @@ class Transistor:
 
     stubs holds (net, x, low, high) of the metal1 over each source and drain
     column, gates (net, x, y) where each gate's metal1 starts. spread moves
-    the contacts further from the gates.
+    the contacts further from the gates, and short keeps one cut a column.
     """
 
-    def __init__(self, canvas, name, spec, x, edge, side, mirrored, spread=0):
+    def __init__(self, canvas, name, spec, x, edge, side, mirrored, spread=0, short=False):
         model, width, length, fingers, (drain, gate, source, body) = spec
         self.name, self.model = name, model
         w, l = um(width / fingers), um(length)
@@ -266,7 +276,11 @@ class Transistor:
             if high - low < 340:
                 low, high = (low + high) // 2 - 170, (low + high) // 2 + 170
             canvas.box("li", cx - 85, low, cx + 85, high)
-            cuts = canvas.column("mcon", cx, low, high, CONTACT, 360)
+            if short:
+                cuts = [edge - side * 145]
+                canvas.square("mcon", cx, cuts[0], CONTACT)
+            else:
+                cuts = canvas.column("mcon", cx, low, high, CONTACT, 360)
             self.stubs.append((net, cx, min(cuts) - 85 - 60, max(cuts) + 85 + 60))
         for k in range(fingers):
             gx = contacts[k] + reach
@@ -307,7 +321,8 @@ class Core:
                 sys.exit(f"{self.name}: {entry} joins devices that differ")
             spec = (model, width * len(names), length, fingers * len(names), terminals)
             spread = self.plan.get("spread", {}).get(names[0], 0)
-            device = Transistor(self.canvas, names[0], spec, x, edge, side, entry.endswith("~"), spread)
+            short = names[0] in self.plan.get("short", [])
+            device = Transistor(self.canvas, names[0], spec, x, edge, side, entry.endswith("~"), spread, short)
             placed.append(device)
             x = device.x1 + DEVICE_GAP
 
@@ -519,41 +534,31 @@ class Core:
         return self.tracks_n.get(net, self.tracks_p.get(net))
 
     def draw_caps(self, bottom_end):
-        """The plates in a line right of the bottom row, Cf's two plates first.
+        """The plates in a line right of the bottom row, in the order of caps.
 
-        The two plates of Cf share one top strap from the middle of the gap
-        between them, so both see the same wiring. The plate named in below
-        sits under the first of them and shares the bottom plate of the
-        second, and its top plate lands left of the pair. Every further
-        plate rises to both of its tracks from its top edge.
+        The two plates of pair share one top strap from the middle of the
+        gap between them, so both see the same wiring. Every other plate
+        rises to its top plate's track at its left and to its bottom
+        plate's track at its right.
         """
         c = self.canvas
-        first, second, *others = (self.caps[name] for name in self.plan["caps"])
+        first, second = self.plan["pair"]
         x = bottom_end + 1000
-        y = -TAP_GAP - um(first[1])
-        left = self.mim(x, y, *first)
-        right = self.mim(x + um(first[0]) + MIM_GAP, y, *second)
-        centre = (left.top + left.bottom) // 2
-        c.box("met4", left.right - 200, centre - 200, right.left + 200, centre + 200)
-        self.landing(first[2], (left.right + right.left) // 2, centre)
-
-        # Plate under the pair
-        if self.plan.get("below"):
-            width, length, top, bottom = self.caps[self.plan["below"]]
-            if bottom != second[3]:
-                sys.exit(f"{self.name}: {self.plan['below']} must share the bottom plate of the second Cf plate")
-            box = self.plate(left.left, left.bottom - MIM_GAP - um(length), width, length)
-            c.box("met3", box.left - 140, box.bottom - 140, right.right + 140, box.top + 140)
-            c.box("met3", right.left - 140, box.top, right.right + 140, right.bottom)
-            centre, pad_x = box.center().y, left.left - 700
-            c.box("met4", pad_x - 200, centre - 200, box.left + 200, centre + 200)
-            self.landing(top, pad_x, centre)
-
-        # Further plates
-        x = right.right + MIM_GAP
-        for plate in others:
-            width, length, top, bottom = plate
-            box = self.mim(x, -TAP_GAP - um(length), width, length, top, bottom, tab_x=x + um(width) - 600)
+        for name in self.plan["caps"]:
+            width, length, top, bottom = self.caps[name]
+            y = -TAP_GAP - um(length)
+            if name == second:
+                continue
+            if name == first:
+                other = self.caps[second]
+                left = self.mim(x, y, width, length, top, bottom)
+                right = self.mim(left.right + MIM_GAP, y, *other)
+                centre = (left.top + left.bottom) // 2
+                c.box("met4", left.right - 200, centre - 200, right.left + 200, centre + 200)
+                self.landing(top, (left.right + right.left) // 2, centre)
+                x = right.right + MIM_GAP
+                continue
+            box = self.mim(x, y, width, length, top, bottom, tab_x=x + um(width) - 600)
             self.landing(top, x + 600, box.top - 200)
             x = box.right + MIM_GAP
 
