@@ -145,9 +145,8 @@ CSA_PLAN = {
 # keep 0.3 um from their gates, which takes a sixth off that coupling.
 DISC_PLAN = {
     "bottom":   [("vss", ["MDA1", "MXA1", "MDB1", "MXB1", "MDA2", "MXA2", "MDB2", "MXB2",
-                          "MDA3", "MXA3", "MDB3", "MXB3", "MDA4", "MDB4",
-                          "MNA1+MNA2+MNA3", "MNB1+MNB2+MNB3", "+0.1", "MCH", "+0.1", "MCL", "MR2", "MR3",
-                          "MON"]),
+                          "MDA3", "MXA3", "MDB3", "MXB3", "MDA4", "MDB4", "MR3", "MR2",
+                          "MNA1+MNA2+MNA3", "MNB1+MNB2+MNB3", "+0.1", "MCH", "+0.1", "MCL", "MON"]),
                  ("vdd", ["MOP", "MMB", "MMA"])],
     "top":      [("tail", ["DP1", "MPA1", "MPB1", "MPB2~", "MPA2~", "DP2~"]),
                  ("vdd", ["MT1+MT2+MT3+MT4+MT5+MT6", "MS", "MR1"])],
@@ -156,7 +155,7 @@ DISC_PLAN = {
     "nets_p":   ["", "trim_p", "vss", "starve", "tail", "vdd", "clamp", "vbd", "inn", "inp"],
     "right":    ["vss", "starve", "vdd", "tail", "clamp"],
     "ties":     ["MON", "MMA", "MS", "DP1", "DP2"],
-    "spread":   {"MNB1": 250, "MCH": 250,
+    "spread":   {"MNB1": 250, "MCH": 250, "MCL": 250,
                  "MPA1": 250, "MPA2": 250, "MPB1": 250, "MPB2": 250, "DP1": 250, "DP2": 250},
     "caps":     [],
 }
