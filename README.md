@@ -133,14 +133,14 @@ the order of the netlist, so a resize is a change of one line.
 ![Drawn amplifier (left) and discriminator (right)](doc/layout.png)
 
 doc/layout.png is written by `make picture` (layout/picture.py) from the
-two GDS files. The table below gives the drawn cells. DRC and LVS are from
-`signoff run signoff/csa.toml` and `signoff run signoff/disc.toml`, which
-also simulate the extracted netlists.
+two GDS files. The table below gives the drawn cells. DRC, LVS and the
+areas are from `signoff run signoff/csa.toml -j 1` and `signoff run
+signoff/disc.toml -j 1`, which also simulate the extracted netlists.
 
 | Cell | Size | Area | KLayout DRC | Magic DRC | LVS |
 |---|---|---|---|---|---|
-| csa | 26.37 x 22.77 um | 600.6 um2 | 0 errors | 0 errors | match |
-| disc | 73.86 x 19.78 um | 1460.9 um2 | 0 errors | 0 errors | match |
+| csa | 45.12 x 24.83 um | 1120.3 um2 | 0 errors | 0 errors | match, 26 devices |
+| disc | 82.88 x 21.28 um | 1763.6 um2 | 0 errors | 0 errors | match, 40 devices |
 
 The discriminator's input pair is common-centroid: the four W 5 L 2 lvt
 devices stand in the order A B B A (MPA1, MPB1, MPB2, MPA2), the right
@@ -151,9 +151,17 @@ apart, and share one top strap from the middle of the gap between them.
 Mf and the reset switches sit at the end of the amplifier's bottom row,
 next to the plates.
 
-csa_out and the bias lines between blocks keep their estimated wire loads
-in circuits/pixel.spice, because they run outside both drawn cells. The
-input node lies wholly inside the amplifier, so its estimate is gone.
+The amplifier's load bias hold adds most of its area. The three W 0.42
+L 20 lvt devices of the hold chain are stacked right of the top row in an
+n-well of their own at vbp, tapped along their left side and their far
+edge, and the 10 x 10 um hold plate Ch closes the line of plates right of
+the bottom row. The coupling plate Cgc, which lifts Mf's gate with the
+output, stands right of Cfa, whose bottom plate is also out, so that no
+out plate faces the in plate of Cfb. Every fF between in or mid and out
+adds to Cf, so mid runs between the two reset tracks and Mf keeps its
+metal1 to one contact a column. In the discriminator the clamp gate
+diodes MR2 and MR3 sit left of the second stage, away from comp, and
+MR1 stands beside MS in the top row.
 
 Each drawn cell has a configuration of kind analog with one row of its
 own on a bench of that cell alone. The table below gives these rows on
@@ -161,37 +169,37 @@ the extracted netlists.
 
 | Configuration | Row | Bench | Limit | tt_1v80_27C | ss_1v71_m20C | ff_1v89_70C | Unit |
 |---|---|---|---|---|---|---|---|
-| signoff/csa.toml | gain, 1,000 e with 100 fF and 100 pA | csa | 16 to 26 | 20.65 | 17.70 | 23.99 | mV/ke |
-| signoff/disc.toml | recovery to 0.25 LSB after a full-scale step | disc | at most 400 | 537 | 604 | 453 | ns |
+| signoff/csa.toml | gain, 1,000 e with 100 fF and 100 pA | csa | 16 to 26 | 18.85 | 16.65 | 20.51 | mV/ke |
+| signoff/disc.toml | recovery to 0.25 LSB after a full-scale step | disc | at most 350 | 481 | 553 | 384 | ns |
 
-The recovery row is missed on the extracted discriminator (315 to 349 ns
-on the schematic) and stands on the pending list, see
-doc/failures/24_discriminator_comp_wiring.rst.
+On the schematic the same benches give 20.46, 17.47 and 23.18 mV/ke and
+297, 334 and 258 ns (`signoff sim CONFIG BENCH --schematic` at the three
+corners). The extracted gain is 5 to 12 % lower, mostly because the
+wiring of the amplifier adds about 1.4 fF from mid to out, 1.1 fF from in
+to mid and 0.4 fF from in to out to Cf. The recovery row is missed on the extracted
+discriminator and stands on the pending list (failure notes
+"Discriminator recovery on the extracted layout" and "Discriminator
+recovery against the shorter search").
 
-The table below compares the pixel benches on the extracted amplifier and
-discriminator with the schematic figures of section 2, at tt_1v80_27C for
-every bench and at the other two CI corners for the pulse, noise and loop
-benches.
+The table below gives the pulse bench of the pixel at tt_1v80_27C on the
+extracted amplifier and discriminator against the schematic of this
+revision. Both runs are `signoff sim signoff/pixel.toml pulse --corner
+tt_1v80_27C -j 2`, the schematic one with `--schematic`. The extracted
+run simulates the extracted csa and disc through the layout keys of
+signoff/pixel.toml and the schematic repbias and trimdac.
 
-| Row | Bench | Limit | tt schematic | tt extracted | ss extracted | ff extracted | Unit |
-|---|---|---|---|---|---|---|---|
-| gain | pulse | 16 to 26 | 20.8 | 20.07 | 16.75 | 23.81 | mV/ke |
-| peaking | pulse | at most 200 | 41.0 | 47.0 | 43.0 | 50.5 | ns |
-| return | pulse | at most 1.5 | 1.28 | 1.28 | 1.23 | 1.23 | us |
-| linearity | pulse | at most 5 | 4.17 | 4.97 | 4.32 | 4.46 | % |
-| feedback_time_constant | pulse | 100 to 300 | 122 to 139 | 123 to 141 | 127 to 142 | 111 to 124 | ns |
-| noise | noise | at most 200 | 138 | 137.9 | 125.2 | 140.5 | e rms |
-| stability | loop | at least 60 | 90.0 | 88.5 | 89.7 | 86.7 | deg |
-| count | channel | exactly 1 | 1 | 1 | - | - | counts |
-| idle | channel | 0 | 0 | 0 | - | - | counts |
-| calibration_time | channel | at most 40 | 40 | 40 | - | - | cycles |
-| startup | channel | at most 4 | 2.25 | 2.53 | - | - | us |
-| power | channel | at most 40 | 23.9 | 23.9 | - | - | uW |
-| offset | calibration | -80 to 80 | -34.5 to 24.3 | -39.8 to 37.3 | - | - | e |
+| Row | Bench | Limit | tt schematic | tt extracted | Unit |
+|---|---|---|---|---|---|
+| gain | pulse | 16 to 26 | 21.07 | 20.23 | mV/ke |
+| peaking | pulse | at most 200 | 51.5 | 58.3 | ns |
+| return | pulse | at most 1.5 | 1.460 | 1.454 | us |
+| linearity | pulse | at most 5 | 0.39 | 0.53 | % |
+| feedback_time_constant | pulse | 100 to 300 | 134 to 163 | 147 to 162 | ns |
 
-Every extracted figure in this table is from `signoff sim
-signoff/pixel.toml BENCH --corner CORNER` with the layout keys of
-signoff/pixel.toml, so the pixel benches simulate the extracted csa and
-disc and the schematic repbias and trimdac. The wiring of the drawn cells
-costs 0.8 % of linearity at tt_1v80_27C, which keeps only 0.03 % to its
-limit, and 0.35 mV/ke of gain at ss_1v71_m20C, which keeps 0.75 mV/ke.
+The noise, loop, channel and calibration benches have not been run on
+the cells as drawn now, with the load bias hold and the clamp gate.
+csa_out and the bias lines between blocks keep their estimated wire
+loads in circuits/pixel.spice, because they run outside both drawn
+cells. The input node lies wholly inside the amplifier, so its estimate
+is gone.
+
