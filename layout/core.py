@@ -406,11 +406,13 @@ class Core:
     # Series chain ----------------------------------------------------------
 
     def draw_chain(self, net, names, x, edge, side, tracks):
-        """Long devices in series, stacked away from the channel on a well of their own, tapped at the left.
+        """Long devices in series, stacked away from the channel in a well of their own.
 
         Each joint between two devices is at the end where the previous
         joint is not. The last device moves right by CHAIN_SHIFT so that
-        its outer contact drops to the channel past the others.
+        its outer contact drops to the channel past the others. The well
+        is tapped up its left side and along its far side, because no
+        diffusion may lie 15 um or more from a tap.
         """
         c = self.canvas
         terminals = [self.devices[name][4] for name in names]
@@ -466,7 +468,8 @@ class Core:
         c.box("psdm", start - 125, low - 125, x1 + 125, high + 125)
         if "lvt" in first.model:
             c.box("lvtn", start - 180, low - 180, x1 + 180, high + 180)
-        # Taps up the left side and along the far side, within 15 um of every diffusion
+
+        # Taps
         tap_x = x + TAP_HEIGHT // 2
         rail = high + TAP_GAP + TAP_HEIGHT // 2 if side < 0 else low - TAP_GAP - TAP_HEIGHT // 2
         bottom, top = min(low, rail - TAP_HEIGHT // 2), max(high, rail + TAP_HEIGHT // 2)
@@ -544,10 +547,10 @@ class Core:
         first, second = self.plan["pair"]
         x = bottom_end + 1000
         for name in self.plan["caps"]:
-            width, length, top, bottom = self.caps[name]
-            y = -TAP_GAP - um(length)
             if name == second:
                 continue
+            width, length, top, bottom = self.caps[name]
+            y = -TAP_GAP - um(length)
             if name == first:
                 other = self.caps[second]
                 left = self.mim(x, y, width, length, top, bottom)
