@@ -176,7 +176,8 @@ On the schematic the same benches give 20.46, 17.47 and 23.18 mV/ke and
 297, 334 and 258 ns (`signoff sim CONFIG BENCH --schematic` at the three
 corners). The extracted gain is 5 to 12 % lower, mostly because the
 wiring of the amplifier adds about 1.4 fF from mid to out, 1.1 fF from in
-to mid and 0.4 fF from in to out to Cf. The recovery row is missed on the extracted
+to mid and 0.4 fF from in to out to Cf (failure note "Amplifier gain on
+the drawn load bias hold"). The recovery row is missed on the extracted
 discriminator and stands on the pending list (failure notes
 "Discriminator recovery on the extracted layout" and "Discriminator
 recovery against the shorter search").
