@@ -41,9 +41,9 @@ CSA = {
 
 # MIM plates: W, L, top plate, bottom plate
 CSA_CAPS = {
+    "Ch":   (10,   10,   "vbph", "vss"),
     "Cfa":  (2.63, 2.63, "mid", "out"),
     "Cfb":  (2.63, 2.63, "mid", "in"),
-    "Ch":   (10,   10,   "vbph", "vss"),
     "Cgf":  (3,    3,    "vgf", "vdd"),
     "Cgc":  (2.7,  2.7,  "vgf", "out"),
 }
