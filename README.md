@@ -182,11 +182,11 @@ discriminator and stands on the pending list (failure notes
 "Discriminator recovery on the extracted layout" and "Discriminator
 recovery against the shorter search").
 
-The table below gives the pulse bench of the pixel at tt_1v80_27C on the
-extracted amplifier and discriminator against the schematic of this
-revision. Both runs are `signoff sim signoff/pixel.toml pulse --corner
-tt_1v80_27C -j 2`, the schematic one with `--schematic`. The extracted
-run simulates the extracted csa and disc through the layout keys of
+The table below gives the pixel benches at tt_1v80_27C on the extracted
+amplifier and discriminator against the schematic of this revision. Every
+figure is from `signoff sim signoff/pixel.toml BENCH --corner
+tt_1v80_27C`, the schematic ones with `--schematic`. The extracted runs
+simulate the extracted csa and disc through the layout keys of
 signoff/pixel.toml and the schematic repbias and trimdac.
 
 | Row | Bench | Limit | tt schematic | tt extracted | Unit |
@@ -196,9 +196,18 @@ signoff/pixel.toml and the schematic repbias and trimdac.
 | return | pulse | at most 1.5 | 1.460 | 1.454 | us |
 | linearity | pulse | at most 5 | 0.39 | 0.53 | % |
 | feedback_time_constant | pulse | 100 to 300 | 134 to 163 | 147 to 162 | ns |
+| noise | noise | at most 200 | 108.9 | 106.9 | e rms |
+| stability | loop | at least 60 | 86.0 | 85.1 | deg |
+| count | channel | exactly 1 | 1 | 1 | counts |
+| idle | channel | 0 | 0 | 0 | counts |
+| calibration_time | channel | at most 40 | 36 | 36 | cycles |
+| startup | channel | at most 4 | 2.55 | 3.27 | us |
+| power | channel | at most 40 | 24.3 | 24.2 | uW |
 
-The noise, loop, channel and calibration benches have not been run on
-the cells as drawn now, with the load bias hold and the clamp gate.
+The drawn cells take 0.72 us more to start, which leaves 0.73 us to the
+limit. The calibration bench and the other two CI corners have not been
+run on the cells as drawn now.
+
 csa_out and the bias lines between blocks keep their estimated wire
 loads in circuits/pixel.spice, because they run outside both drawn
 cells. The input node lies wholly inside the amplifier, so its estimate
