@@ -205,7 +205,9 @@ signoff/pixel.toml and the schematic repbias and trimdac.
 | power | channel | at most 40 | 24.3 | 24.2 | uW |
 
 The drawn cells take 0.72 us more to start, which leaves 0.73 us to the
-limit. The calibration bench and the other two CI corners have not been
+limit. Most of it is the discriminator's wiring, because the same run
+without the extracted capacitors of disc starts in 2.74 us. The
+calibration bench and the other two CI corners have not been
 run on the cells as drawn now.
 
 csa_out and the bias lines between blocks keep their estimated wire
