@@ -43,16 +43,18 @@ XPbp4 vbp     vbp     bp4     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29
 * Two vbd copies (0.5 uA) into a 32 um long stack put vcasn near 1.09 V,
 * so M1's drain sits near 0.34 V and M1 sees a drain voltage close to that
 * of the diode-connected replicas of the global reference. The branch is
-* fed from vbd, not from the slow load bias, and its filter is short, so
-* vcasn settles within 2 us of the supply ramp. W 0.5 is the narrowest
-* long device that the kit's ss models accept.
+* fed from vbd, not from the slow load bias. W 0.5 is the narrowest long
+* device that the kit's ss models accept.
+* The filter's gate is L 1 because near 1.1 V the n-channel half of an
+* L 4 gate is off when cold, and vcasn then took 4.3 us to settle at ss.
+* The line's noise at the output stays near 11 e at ff either way.
 XPcn0 cnraw   vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
 XPcn1 cnraw   vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29  as=0.29  pd=2.58 ps=2.58
 XNcna cnraw   cnraw   cn1     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=6    ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNcnb cn1     cnraw   cn2     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNcnc cn2     cnraw   vss     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=6    ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTcnn  cnraw   vdd     vcasn   vss  sky130_fd_pr__nfet_01v8 W=0.5  L=4    ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTcnp  cnraw   vss     vcasn   vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=4    ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTcnn  cnraw   vdd     vcasn   vss  sky130_fd_pr__nfet_01v8 W=0.5  L=1    ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTcnp  cnraw   vss     vcasn   vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=1    ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCcn  vcasn   vdd     sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 
 * PMOS cascode bias
@@ -60,11 +62,13 @@ XCcn  vcasn   vdd     sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 * threshold, less the lvt threshold of M3 with its body effect, leaves M4
 * 0.47 to 0.69 V of drain-source voltage at the CI corners, and its sink
 * sits at 0.47 to 0.74 V, well in saturation. Two stacked W 4 diodes put
-* vcasp near vss and the sink in triode.
+* vcasp near vss and the sink in triode. The line adds under 1 e of
+* noise, so its filter gate is short (L 1); at L 20 vcasp took 6.5 us to
+* settle after a fast supply ramp.
 XPcpa cp1     cpraw   vdd     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPcpb cpraw   cpraw   cp1     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTcpn  cpraw   vdd     vcasp     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTcpp  cpraw   vss     vcasp     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTcpn  cpraw   vdd     vcasp     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=1    ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTcpp  cpraw   vss     vcasp     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=1    ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCcp  vcasp   vss     sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 
 * Discriminator bias
