@@ -117,10 +117,11 @@ those that held, with what was done about each.
    * - 3
      - Cold with low capacitors, I_s follows Cref down while the return
        still needs more current, so tau_f and return cannot both hold.
-     - Still open. The pulse bench at the crossings confirms it: the
-       return is 1.71 us at ff, 1.89 V, -20 C and 1.60 us at ss, 1.71 V,
-       -20 C with low capacitors, while tau_f stays above 100 ns. Listed as
-       pending (cold_low_cap_return).
+     - Still open (F2 in section 4). The configuration crossings holds the
+       pulse rows at ff, 1.89 V, -20 C and at ss, 1.71 V, -20 C with low
+       capacitors, where the return is 2.02 and 1.68 us on the schematic
+       while tau_f stays above 100 ns. Listed as pending
+       (cold_low_cap_return).
    * - 4
      - tau_f measured only at 100 pA and with a 300-electron pulse reads
        high, hiding a time constant below 100 ns without leakage.
@@ -129,9 +130,11 @@ those that held, with what was done about each.
        limits.
    * - 5
      - No limits file holds the extracted layout to gain, pulse and noise.
-     - Not built yet. The drawn amplifier and discriminator get a
-       configuration of kind analog with these rows. Listed as pending
-       (extracted_rows).
+     - Fixed. The amplifier and discriminator are drawn, and the pixel
+       configuration simulates their extracted netlists in every bench, so
+       gain, peaking, return, linearity, noise and the mismatch rows are
+       judged extracted. Each drawn cell also has a configuration of kind
+       analog with a row on a bench of its own.
    * - 6
      - If the half-LSB unit adds to the code, the residual lies between 0.5
        and 1.5 LSB.
@@ -178,3 +181,104 @@ mismatch are over the ten fixed-seed samples of each corner.
      - calibration: offset and trim_range over the seeds
      - final codes 12 to 22, 11 to 28 and 13 to 22 at tt, ss and ff, off
        both rails
+
+4 Findings on the first cut
+===========================
+
+The first channel that met its rows on the nominal pixel was reviewed by
+running its benches beyond CI: the pulse bench over mismatch samples, the
+channel bench at the crossings, the operating points and the noise terms.
+The table below keeps each finding, what was done about it, and the row or
+run that covers it now. Figures are in section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Mf's threshold mismatch moves tau_f exponentially, and over 20
+       samples only 4 to 7 pixels per corner met every pulse row.
+     - serious
+     - Mf and its eight replicas at W 3.36, and a 16 fF plate that couples
+       a fifth of the output step onto vgf, so the return is shorter
+       against tau_f and the linearity error falls below 1 %. Not closed:
+       the spread of ln tau_f is still 0.17 to 0.23 against the 0.07 that
+       the return needs, with three terms of similar size.
+     - rows feedback_time_constant_mismatch, return_mismatch,
+       gain_mismatch and linearity_mismatch of the pulse_mismatch bench,
+       10 samples at each CI corner; the first three stay pending with
+       their figures and five recorded attempts
+   * - F2
+     - The replicas work at 0.4 to 0.6 V against Mf's few millivolts, so
+       tau_f is longer cold than hot and the cold low-capacitor return
+       misses.
+     - serious
+     - Not closed. Replicas held at a small drain voltage by stacked
+       devices either settled too slowly or overturned the ratio.
+     - pulse bench at ss_1v71_m20C_low and ff_1v89_m20C (configuration
+       crossings); pending as cold_low_cap_return
+   * - F3
+     - The load bias line gave 69 of the 138 e at typical.
+     - serious
+     - The M4 gates sit on a node of their own, joined to vbp by a switch
+       while the amplifier is held in reset and by a long lvt chain with
+       0.2 pF after the release, which puts the corner below 40 kHz.
+     - noise bench by term; noise and noise_typical rows
+   * - F4
+     - vcasp sat near vss, its generator in triode.
+     - moderate
+     - M3 as an lvt device and vcasp from one long PMOS diode.
+     - margins bench, rows cascode_margin and cascode_bias_margin of the
+       operating configuration; two crossings still miss (pending as
+       crossing_margins)
+   * - F5
+     - The discriminator bench ran its pair at 0.45 V, where the low
+       clamp carried 10 nA at the trip.
+     - moderate
+     - The disc bench drives both inputs from the global baseline
+       reference and biases from the replica bias; the low clamp is gated
+       from diodes that copy the trip level.
+     - disc bench at the CI corners and crossings; the recovery row of
+       the drawn discriminator
+   * - F6
+     - The untrimmed offset was taken with the amplifier in reset.
+     - moderate
+     - The calibration bench takes the untrimmed ramps before the search,
+       with the amplifier released, the leakage on, code 16 and half off,
+       through kit multiplexers on the bench side.
+     - calibration bench, offset_untrimmed row
+   * - F7
+     - The search took exactly the 40 cycles allowed.
+     - moderate
+     - 36 cycles: comp is sampled on the falling edge, each decision takes
+       five edges, the finish cycle is merged into the check.
+     - channel bench, calibration_time row; the search testbench (36
+       cycles planned); the offset row over mismatch
+   * - F8
+     - The linearity took its charges from the integral of the source
+       current.
+     - moderate
+     - The charges are the source's known steps, with a test on a record
+       whose current reads 1.5 % high.
+     - pulse bench, linearity row; tests/test_measure.py
+   * - F9
+     - The bias side drew 6.6 uA against the 2 uA of the budget.
+     - moderate
+     - Not closed. The power bench gives the split by branch; attempts at
+       smaller vcasn and DAC branches moved the calibration and were
+       reverted.
+     - power bench of the operating configuration; power row
+   * - F10
+     - A slow pixel's baseline is still settling when the first decision
+       samples comp.
+     - serious
+     - The first decision waits seven and a half cycles after the release.
+       Its figure is held to 0.1 LSB over the samples.
+     - calibration bench, row first_decision over 10 samples at each CI
+       corner
+
