@@ -270,7 +270,7 @@ NOISE_TERMS = (
     ("m2", r"\.xcsa\.xm2\."),
     ("m3_m4", r"\.xcsa\.xm[34]\w*\."),
     ("mf", r"\.xcsa\.xmf\."),
-    ("vbp_line", r"\.xcsa\.xmh\w*\.|" + BIAS + r"x(nbp|pbp\d+|tbp[np])\."),
+    ("vbp_line", BIAS + r"x(nbp|pbp\d+|tbp[np])\."),
     ("vbl_line", BIAS + r"xml[vabc]\."),
     ("vcasn_line", BIAS + r"x(pcn\d+|ncn[abc]|tcn[np]|pbd|nbd)\."),
     ("vcasp_line", BIAS + r"x(pcp\w*|ncp|tcp[np])\."),
@@ -340,18 +340,31 @@ def noise_terms(devices, parts):
     return {name: float(np.sqrt(value)) for name, value in power.items()}
 
 
-def noise_figures(folder):
-    frequency, density = read_table(os.path.join(folder, "noise.data"), 2)
+def noise_gain(folder):
     time, out, current = read_table(os.path.join(folder, "noise_gain.data"), 3)
     pulses = find_pulses(time, current)
     index = nearest_pulse(pulses, 1000)
     _, height, _, _ = pulse_response(time, out, pulses, index)
-    volts_per_electron = height / pulses[index][2]
+    return height / pulses[index][2], pulses
+
+
+def noise_figures(folder):
+    frequency, density = read_table(os.path.join(folder, "noise.data"), 2)
+    volts_per_electron, pulses = noise_gain(folder)
     figures = bias_match(os.path.join(folder, "noise_bias.data"), end=pulses[0][0] - 50e-9)
-    _, devices, parts = read_noise_terms(os.path.join(folder, "noise_terms.txt"))
-    terms = [(f"noise_{name}_e", value / volts_per_electron)
-             for name, value in sorted(noise_terms(devices, parts).items())]
-    return [("noise_e", integrated_rms(frequency, density) / volts_per_electron)] + figures + terms
+    return [("noise_e", integrated_rms(frequency, density) / volts_per_electron)] + figures
+
+
+def noise_term_figures(folder):
+    """The noise by term. It needs the schematic's device names, which an
+    extracted netlist renumbers, so a listing without M1 fails."""
+    volts_per_electron, _ = noise_gain(folder)
+    total, devices, parts = read_noise_terms(os.path.join(folder, "noise_terms.txt"))
+    terms = noise_terms(devices, parts)
+    if terms["m1_white"] == 0:
+        raise MeasureError("no amplifier device in the noise listing (extracted netlist?)")
+    return [("noise_e", total / volts_per_electron)] + [
+        (f"noise_{name}_e", value / volts_per_electron) for name, value in sorted(terms.items())]
 
 
 def tian_loop_gain(a, b, c, d):
@@ -655,6 +668,7 @@ BENCHES = {
     "pulse": pulse_figures,
     "pulse_mismatch": mismatch_pulse_figures,
     "noise": noise_figures,
+    "noise_terms": noise_term_figures,
     "loop": loop_figures,
     "channel": channel_figures,
     "calibration": calibration_figures,

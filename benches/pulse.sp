@@ -52,8 +52,10 @@ Rc1    low     code1   1k
 Rc0    low     code0   1k
 Rhalf  low     half    1k
 
-* Amplifier reset, released after the bias has settled
-Vrst   rst_s   0       PWL(0 {vdd} 2u {vdd} 2.001u 0)
+* Amplifier reset, released 2 us after the supply ramp as the search does.
+* The load bias is held on the amplifier's own node from the release on,
+* so an earlier release holds an unsettled level that drifts for microseconds.
+Vrst   rst_s   0       PWL(0 {vdd} 3u {vdd} 3.001u 0)
 Rrst   rst_s   rst     50
 
 * Global threshold line
@@ -110,14 +112,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The record starts at 3 us, after the reset release, so that its edge on
+* The record starts 0.3 us after the reset release, so that its edge on
 * in never reads as a charge pulse.
-tran 1n 31u 3u 2n
+tran 1n 31u 3.3u 2n
 wrdata pulse_leak.data v(out) i(vamm)
 
 alterparam leak=0
 reset
-tran 1n 10u 3u 2n
+tran 1n 10u 3.3u 2n
 wrdata pulse_noleak.data v(out) i(vamm)
 .endc
 

@@ -20,26 +20,12 @@ XM3   drain vcasp n2    vdd  sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5  ad=2.32 as=2
 * Load source
 * Six parallel units match the units of the vbp diode stack. L 2 holds the
 * gm of the load well below that of M1.
-XM4a  n2    vbph  vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
-XM4b  n2    vbph  vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
-XM4c  n2    vbph  vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
-XM4d  n2    vbph  vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
-XM4e  n2    vbph  vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
-XM4f  n2    vbph  vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
-
-* Load bias hold
-* The switch joins the M4 gates to vbp while the amplifier is held in reset.
-* Released, only the long lvt chain links them. Its gates sit on vss and
-* its well on vbp, so it conducts in weak to moderate inversion, and with
-* the hold capacitor it keeps the mirror noise of vbp out of the
-* amplifier's band (it passes most at ff and 70 C). Its junctions face its
-* own well, so the solver's junction conductance cannot pull the held level.
-XMhs  vbp   rst   vbph  vss  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26
-XMhd  vbph  rst_n vbph  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XMh0  vbp   vss   hr1   vbp  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMh1  hr1   vss   hr2   vbp  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMh2  hr2   vss   vbph  vbp  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCh   vbph  vss   sky130_fd_pr__cap_mim_m3_1 W=10   L=10
+XM4a  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XM4b  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XM4c  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XM4d  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XM4e  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XM4f  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * Feedback capacitor
 * Two 2.63 um plates in series give 7.7 fF at typical, which centres the

@@ -22,22 +22,30 @@ XMlc  bl2     vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16
 * Sinks from vbl
 * Nbp at W 1.75 L 15 draws about 180 nA, which the load stack turns into
 * 6.0 uA in M1 at typical. Ncp feeds the PMOS cascode diode with 35 nA.
-XNbp  vbp     vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=1.75 L=15   ad=0.508 as=0.508 pd=4.08 ps=4.08
+XNbp  bpraw   vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=1.75 L=15   ad=0.508 as=0.508 pd=4.08 ps=4.08
 XNbd  vbd     vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=1.7  L=12   ad=0.493 as=0.493 pd=3.98 ps=3.98
 XNcp  cpraw   vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Load source bias
 * Five units of M4 in series at the Nbp current give the gate voltage of one
 * unit at about five times that current, so the six parallel units of M4
-* carry 6 uA. The amplifier filters vbp on its own hold capacitor, which
-* the stack charges during the reset. A mirror ratio of 33 instead of 67
-* settles the stack within the reset time with that capacitor on it, and
-* halves the reference noise that reaches the load.
-XPbp0 bp1     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbp1 bp2     vbp     bp1     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbp2 bp3     vbp     bp2     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbp3 bp4     vbp     bp3     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbp4 vbp     vbp     bp4     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+* carry 6 uA. A mirror ratio of 33 instead of 67 halves the reference
+* noise that reaches the load.
+XPbp0 bp1     bpraw   vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbp1 bp2     bpraw   bp1     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbp2 bp3     bpraw   bp2     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbp3 bp4     bpraw   bp3     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbp4 bpraw   bpraw   bp4     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Load bias filter
+* The diode's own 1/gm, an L 8 transmission gate and 100 fF keep the
+* diode noise off M4 and still settle within 2 us of the supply ramp. A
+* hold of vbp inside the amplifier, shorted during the reset, moved the
+* baseline by up to 4 mV for microseconds after each release, which the
+* search then trimmed against.
+XTbpn  bpraw   vdd     vbp     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=8    ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTbpp  bpraw   vss     vbp     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=8    ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCbp  vbp     vss     sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 
 * NMOS cascode bias
 * Two vbd copies (0.5 uA) into a 32 um long stack put vcasn near 1.09 V,

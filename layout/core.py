@@ -19,17 +19,12 @@ CSA = {
     "M1":   ("nfet_01v8",     8,    1,    1,  ("n1",    "in",    "vss",   "vss")),
     "M2":   ("nfet_01v8",     4,    0.5,  1,  ("drain", "vcasn", "n1",    "vss")),
     "M3":   ("pfet_01v8_lvt", 8,    0.5,  2,  ("drain", "vcasp", "n2",    "vdd")),
-    "M4a":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbph",  "vdd",   "vdd")),
-    "M4b":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbph",  "vdd",   "vdd")),
-    "M4c":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbph",  "vdd",   "vdd")),
-    "M4d":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbph",  "vdd",   "vdd")),
-    "M4e":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbph",  "vdd",   "vdd")),
-    "M4f":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbph",  "vdd",   "vdd")),
-    "Mhs":  ("nfet_01v8",     0.84, 0.15, 1,  ("vbp",   "rst",   "vbph",  "vss")),
-    "Mhd":  ("nfet_01v8",     0.42, 0.15, 1,  ("vbph",  "rst_n", "vbph",  "vss")),
-    "Mh0":  ("pfet_01v8_lvt", 0.42, 20,   1,  ("vbp",   "vss",   "hr1",   "vbp")),
-    "Mh1":  ("pfet_01v8_lvt", 0.42, 20,   1,  ("hr1",   "vss",   "hr2",   "vbp")),
-    "Mh2":  ("pfet_01v8_lvt", 0.42, 20,   1,  ("hr2",   "vss",   "vbph",  "vbp")),
+    "M4a":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
+    "M4b":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
+    "M4c":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
+    "M4d":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
+    "M4e":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
+    "M4f":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
     "Mf":   ("nfet_01v8",     3.36, 0.5,  1,  ("out",   "vgf",   "in",    "vss")),
     "Mra":  ("nfet_01v8",     0.84, 0.15, 1,  ("out",   "rst",   "mid",   "vss")),
     "Mrb":  ("nfet_01v8",     0.84, 0.15, 1,  ("mid",   "rst",   "in",    "vss")),
@@ -41,7 +36,6 @@ CSA = {
 
 # MIM plates: W, L, top plate, bottom plate
 CSA_CAPS = {
-    "Ch":   (10,   10,   "vbph", "vss"),
     "Cfa":  (2.63, 2.63, "mid", "out"),
     "Cfb":  (2.63, 2.63, "mid", "in"),
     "Cgf":  (3,    3,    "vgf", "vdd"),
@@ -109,29 +103,26 @@ DISC = {
 # takes its tap net to that net's track. spread, in nm, moves a device's
 # contacts away from its gates. A device in short keeps the metal1 of its
 # source and drain to one contact at the channel side, and local
-# interconnect carries the rest of the column. chain stacks long devices in
-# series in a well of their own right of the top row. caps lists the MIM
+# interconnect carries the rest of the column. caps lists the MIM
 # plates left to right after the bottom row, and the two in pair share one
 # top strap.
 
-# drain, vss and the two ends of the load bias hold are the nets that both
-# rows reach, so they sit in the middle. in and out keep seven tracks
+# drain and vss are the nets that both rows reach, so they sit in the
+# middle. in and out keep seven tracks
 # apart, and mid runs between the two reset lines, because every fF from
 # in or mid to out adds to Cf. Mf turns its out side towards the reset
 # switches and its in side towards Cfb, and keeps its metal1 short. Cgc
 # stands beside Cfa, whose bottom plate is out too, so no out plate faces
-# in. The hold chain stands right of the top row in a well at vbp, and
-# the hold plate Ch ends the line of plates.
+# in.
 CSA_PLAN = {
-    "bottom":   [("vss", ["M1", "M2", "Mhs", "Mhd", "Mrd", "Mrb", "Mrm", "Min", "Mra", "Mf~"])],
+    "bottom":   [("vss", ["M1", "M2", "Mrd", "Mrb", "Mrm", "Min", "Mra", "Mf~"])],
     "top":      [("vdd", ["Mip", "+0.1", "M3", "+0.1", "M4a+M4b+M4c+M4d+M4e+M4f"])],
-    "chain":    ("vbp", ["Mh0", "Mh1", "Mh2"]),
     "nets_n":   ["in", "n1", "vgf", "vcasn", "rst", "mid", "rst_n", "out"],
-    "nets_mid": ["vss", "vbp", "drain", "vbph"],
-    "nets_p":   ["rst", "rst_n", "vcasp", "n2", "vdd"],
+    "nets_mid": ["vss", "drain"],
+    "nets_p":   ["rst", "rst_n", "vcasp", "n2", "vbp", "vdd"],
     "right":    [],
     "ties":     ["Mip", "Min"],
-    "caps":     ["Cfb", "Cfa", "Cgc", "Cgf", "Ch"],
+    "caps":     ["Cfb", "Cfa", "Cgc", "Cgf"],
     "pair":     ("Cfb", "Cfa"),
     "spread":   {"Mf": 250},
     "short":    ["Mf"],
@@ -193,8 +184,6 @@ TRACK_PITCH = 500
 CHANNEL_GAP = 650     # diffusion edge to the first track
 MIM_GAP     = 1600    # capm to capm, over Magic's 1.34 um from foreign met3
 PAD         = 520     # met3 landing of a top plate
-CHAIN_PITCH = 1400    # device to device in a series chain
-CHAIN_SHIFT = 700     # last device of a chain, past the others' contacts
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -403,93 +392,6 @@ class Core:
                     sys.exit(f"{self.name}: {net} and {other} meet at {box.center()}; reorder the rows")
                 self.canvas.box("met1", min(box.right, neighbour.right), low, max(box.left, neighbour.left), high)
 
-    # Series chain ----------------------------------------------------------
-
-    def draw_chain(self, net, names, x, edge, side, tracks):
-        """Long devices in series, stacked away from the channel in a well of their own.
-
-        Each joint between two devices is at the end where the previous
-        joint is not. The last device moves right by CHAIN_SHIFT so that
-        its outer contact drops to the channel past the others. The well
-        is tapped up its left side and along its far side, because no
-        diffusion may lie 15 um or more from a tap.
-        """
-        c = self.canvas
-        terminals = [self.devices[name][4] for name in names]
-        ends, joint_right = [], True
-        for k, (drain, _, source, _) in enumerate(terminals):
-            if k + 1 < len(names):
-                shared = {drain, source} & {terminals[k + 1][0], terminals[k + 1][2]}
-                if len(shared) != 1:
-                    sys.exit(f"{self.name}: {names[k]} and {names[k + 1]} are not in series")
-                inner = shared.pop()
-                outer = source if inner == drain else drain
-                ends.append((outer, inner) if joint_right else (inner, outer))
-                joint_right = not joint_right
-            else:
-                inner = ends[-1][0] if joint_right else ends[-1][1]
-                outer = source if inner == drain else drain
-                ends.append((inner, outer) if joint_right else (outer, inner))
-        if ends[-1][1] == inner and len(names) > 1:
-            sys.exit(f"{self.name}: the chain {names} must end on its right")
-
-        start = x + TAP_HEIGHT + TAP_GAP
-        placed = []
-        for k, name in enumerate(names):
-            drain = terminals[k][0]
-            shift = CHAIN_SHIFT if k == len(names) - 1 and k > 0 else 0
-            device = Transistor(c, name, self.devices[name], start + shift, edge - side * k * CHAIN_PITCH,
-                                side, ends[k][0] == drain)
-            if device.body != net or not device.model.startswith("pfet"):
-                sys.exit(f"{self.name}: {name} does not belong in the {net} well")
-            placed.append(device)
-        first, last = placed[0], placed[-1]
-        far = edge - side * ((len(names) - 1) * CHAIN_PITCH + first.depth)
-        low, high = min(edge, far), max(edge, far)
-
-        # Joints, and the two outer ends down to their tracks
-        for k in range(len(placed) - 1):
-            column = 1 if k % 2 == 0 else 0
-            (_, xa, la, ha), (_, xb, lb, hb) = placed[k].stubs[column], placed[k + 1].stubs[column]
-            self.wires.append((ends[k][column], db.Box(min(xa, xb) - STUB // 2, min(la, lb),
-                                                       max(xa, xb) + STUB // 2, max(ha, hb))))
-            c.box("met1", min(xa, xb) - STUB // 2, min(la, lb), max(xa, xb) + STUB // 2, max(ha, hb))
-        for device, column in ((first, 0), (last, 1)):
-            end, cx, stub_low, stub_high = device.stubs[column]
-            self.wire(end, cx, tracks[end] + side * 160, stub_high if side < 0 else stub_low)
-            self.via(end, cx, tracks[end])
-        for device in placed:
-            for gate, gx, y in device.gates:
-                self.wire(gate, gx, y, tracks[gate] + side * 160)
-                self.via(gate, gx, tracks[gate])
-
-        # Implants and the well
-        x1 = last.x1
-        c.box("psdm", start - 125, low - 125, x1 + 125, high + 125)
-        if "lvt" in first.model:
-            c.box("lvtn", start - 180, low - 180, x1 + 180, high + 180)
-
-        # Taps
-        tap_x = x + TAP_HEIGHT // 2
-        rail = high + TAP_GAP + TAP_HEIGHT // 2 if side < 0 else low - TAP_GAP - TAP_HEIGHT // 2
-        bottom, top = min(low, rail - TAP_HEIGHT // 2), max(high, rail + TAP_HEIGHT // 2)
-        c.box("tap", x, bottom, x + TAP_HEIGHT, top)
-        c.box("tap", x, rail - TAP_HEIGHT // 2, x1, rail + TAP_HEIGHT // 2)
-        c.column("licon", tap_x, low + 100, high - 100, CONTACT, 340)
-        c.row("licon", rail, x + TAP_HEIGHT + 100, x1 - 100, CONTACT, 340)
-        c.box("li", tap_x - 85, bottom, tap_x + 85, top)
-        c.box("li", x, rail - 85, x1, rail + 85)
-        c.column("mcon", tap_x, low + 100, high - 100, CONTACT, 360)
-        c.row("mcon", rail, x + TAP_HEIGHT + 100, x1 - 100, CONTACT, 360)
-        c.box("nsdm", x - 125, bottom - 125, x + TAP_HEIGHT + 125, top + 125)
-        c.box("nsdm", x - 125, rail - TAP_HEIGHT // 2 - 125, x1 + 125, rail + TAP_HEIGHT // 2 + 125)
-        self.wire(net, tap_x, tracks[net] + side * 160, top if side < 0 else bottom)
-        self.wires.append((net, db.Box(x, rail - RAIL // 2, x1, rail + RAIL // 2)))
-        c.box("met1", x, rail - RAIL // 2, x1, rail + RAIL // 2)
-        self.via(net, tap_x, tracks[net])
-        c.box("nwell", x - 305, bottom - 180, x1 + 305, top + 180)
-        return x1
-
     # MIM plates ------------------------------------------------------------
 
     def plate(self, x0, y0, width, length):
@@ -597,11 +499,6 @@ class Core:
         bottom = self.draw_row(plan["bottom"], x_start, 0, +1, self.tracks_n)
         top = self.draw_row(plan["top"], x_start, p_edge, -1, self.tracks_p)
         rails = bottom + top
-
-        # Series chain right of the top row
-        if plan.get("chain"):
-            net, names = plan["chain"]
-            self.draw_chain(net, names, top[-1][2][1] + 1270 + 2 * 305 + 200, p_edge, -1, self.tracks_p)
 
         # MIM plates right of the bottom row
         if plan["caps"]:

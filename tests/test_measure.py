@@ -221,11 +221,28 @@ def test_noise_in_electrons(tmp_path):
     time, out, current = csa_record([1000], gain=20e-3 / 1000)
     write(tmp_path / "noise_gain.data", [time, out, current])
     write_bias(tmp_path / "noise_bias.data", 0.0, 0.0, end=time[-1])
-    shutil.copy(os.path.join(CASES, "noise_terms.txt"), tmp_path / "noise_terms.txt")
     figures = dict(measure.noise_figures(str(tmp_path)))
     expected = 10e-9 * np.sqrt(1e9 - 1e3) / (20e-3 / 1000)
     assert figures["noise_e"] == pytest.approx(expected, rel=0.01)
+
+
+def test_noise_terms_in_electrons(tmp_path):
+    time, out, current = csa_record([1000], gain=20e-3 / 1000)
+    write(tmp_path / "noise_gain.data", [time, out, current])
+    shutil.copy(os.path.join(CASES, "noise_terms.txt"), tmp_path / "noise_terms.txt")
+    figures = dict(measure.noise_term_figures(str(tmp_path)))
+    assert figures["noise_e"] == pytest.approx(3.368976e-3 / (20e-3 / 1000), rel=0.02)
     assert figures["noise_m1_flicker_e"] == pytest.approx(1e-3 / (20e-3 / 1000), rel=0.02)
+
+
+def test_noise_terms_need_the_amplifier_devices(tmp_path):
+    # An extracted netlist renumbers the devices, so nothing matches M1
+    time, out, current = csa_record([1000], gain=20e-3 / 1000)
+    write(tmp_path / "noise_gain.data", [time, out, current])
+    text = open(os.path.join(CASES, "noise_terms.txt")).read()
+    (tmp_path / "noise_terms.txt").write_text(text.replace(".xcsa.xm1.", ".xcsa.x0."))
+    with pytest.raises(measure.MeasureError):
+        measure.noise_term_figures(str(tmp_path))
 
 
 def write_bias(path, vgf_offset, baseline_offset, end=7e-6):
