@@ -20,29 +20,39 @@ XMlb  bl1     vbl     bl2     vss  sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16
 XMlc  bl2     vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Sinks from vbl
-* Nbp at W 1.75 L 15 draws about 180 nA, which the load stack turns into
+* Nbp at W 1 L 15 draws about 90 nA, which the load stack turns into
 * 6.0 uA in M1 at typical. Ncp feeds the PMOS cascode diode with 35 nA.
-XNbp  bpraw   vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=1.75 L=15   ad=0.508 as=0.508 pd=4.08 ps=4.08
+XNbp  bpraw   vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=1    L=15   ad=0.29  as=0.29  pd=2.58 ps=2.58
 XNbd  vbd     vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=1.7  L=12   ad=0.493 as=0.493 pd=3.98 ps=3.98
 XNcp  cpraw   vbl     vss     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Load source bias
-* Five units of M4 in series at the Nbp current give the gate voltage of one
-* unit at about five times that current, so the six parallel units of M4
-* carry 6 uA. A mirror ratio of 33 instead of 67 halves the reference
-* noise that reaches the load.
+* Ten units of M4 in series at the Nbp current give the gate voltage of one
+* unit at about ten times that current, so the six parallel units of M4
+* carry 6 uA.
 XPbp0 bp1     bpraw   vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPbp1 bp2     bpraw   bp1     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPbp2 bp3     bpraw   bp2     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPbp3 bp4     bpraw   bp3     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbp4 bpraw   bpraw   bp4     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbp4 bp5     bpraw   bp4     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbp5 bp6     bpraw   bp5     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbp6 bp7     bpraw   bp6     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbp7 bp8     bpraw   bp7     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbp8 bp9     bpraw   bp8     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbp9 bpraw   bpraw   bp9     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Load bias filter
 * The diode's own 1/gm, an L 8 transmission gate and 100 fF keep the
-* diode noise off M4 and still settle within 2 us of the supply ramp. A
+* diode noise off M4, and still settle within 2 us of the supply ramp at
+* every corner; with L 20 the baseline at ss was still moving at 4 us. A
 * hold of vbp inside the amplifier, shorted during the reset, moved the
 * baseline by up to 4 mV for microseconds after each release, which the
-* search then trimmed against.
+* search then trimmed against. Half the mirror ratio without that hold
+* raised the line's noise, because the stack's own 1/gm is part of the
+* filter.
+* Each filter capacitor sits on the rail from which its diode pulls the
+* node hard, so the node settles at start-up without slewing on the
+* branch current.
 XTbpn  bpraw   vdd     vbp     vss  sky130_fd_pr__nfet_01v8 W=0.5  L=8    ad=0.145 as=0.145 pd=1.58 ps=1.58
 XTbpp  bpraw   vss     vbp     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=8    ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCbp  vbp     vss     sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9

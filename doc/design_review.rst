@@ -225,10 +225,13 @@ run that covers it now. Figures are in section 5.
    * - F3
      - The load bias line gave 69 of the 138 e at typical.
      - serious
-     - The M4 gates sit on a node of their own, joined to vbp by a switch
-       while the amplifier is held in reset and by a long lvt chain with
-       0.2 pF after the release, which puts the corner below 40 kHz.
-     - noise bench by term; noise and noise_typical rows
+     - Partly. The load stack runs at twice the current with half the
+       mirror ratio, which halves the reference noise at M4. A hold of the
+       M4 gates that was shorted during the reset put the corner below
+       40 kHz, but its release moved the baseline for microseconds and
+       broke the offset row, so it was taken out again.
+     - noise_terms bench of the operating configuration (schematic);
+       noise and noise_typical rows
    * - F4
      - vcasp sat near vss, its generator in triode.
      - moderate
