@@ -7,26 +7,28 @@ Bias lines, margins and discriminator
 =====================================
 
 All figures below are from the schematic with no mismatch samples. Each
-table names the command that made it.
+table names the command that made it. Sections 2 to 4 were run with the
+load bias hold of section 1 in place, which moves the amplifier's load
+current by well under a percent.
 
 1 Load bias and noise
 =====================
 
-The load bias vbp comes from a stack of five M4 units fed with about
-160 nA from vbl, which sets 6 uA in M1. The amplifier holds vbp on its own
-node (vbph) for the M4 gates. While sar_cal holds the amplifier in reset, a
-switch joins vbph to vbp and the stack charges the 0.2 pF hold capacitor.
-After the release only a chain of three long lvt PMOS devices, gates on vss
-and well on vbp, links the two. The chain conducts between a few Mohm (ff,
-hot) and about 0.2 Gohm (ss, cold), which keeps the corner of the hold
-below the band in which the amplifier's noise gain rises. The reference
-noise of the mirror then no longer reaches the load.
+The load bias vbp comes from a stack of ten M4 units fed with about
+90 nA from vbl, which sets 6 uA in M1, through an L 8 transmission gate
+onto 100 fF. A hold of the M4 gates inside the amplifier, joined to vbp
+by a switch during the reset and by a chain of long lvt devices after it,
+put the filter's corner below 40 kHz and took the vbp line to 13 e, but
+its release moved the baseline for microseconds and broke the offset row
+(design failure note on the load bias hold), so it was taken out again.
 
 The noise bench prints the integrated noise at the discriminator input by
-term. Each term is the root sum of squares of the devices in it, in
-electrons rms, and the terms add in quadrature to the total. The table
-below is from ``signoff sim signoff/pixel.toml noise --corner
-tt_1v80_27C,ss_1v71_m20C,ff_1v89_70C -j 2``.
+term when it runs on the schematics (signoff/operating.toml), because the
+terms are found by the schematic's device names. Each term is the root
+sum of squares of the devices in it, in electrons rms, and the terms add
+in quadrature to the total. The table below is from ``signoff sim
+signoff/operating.toml noise_terms --corner
+ss_1v71_m20C,tt_1v80_27C,ff_1v89_70C -j 3``.
 
 .. list-table::
    :header-rows: 1
@@ -37,61 +39,61 @@ tt_1v80_27C,ss_1v71_m20C,ff_1v89_70C -j 2``.
      - ss_1v71_m20C
      - ff_1v89_70C
    * - M1, channel (white)
-     - 94.3
-     - 91.2
-     - 94.4
+     - 83.6
+     - 80.1
+     - 84.9
    * - M1, flicker
-     - 37.8
-     - 38.6
-     - 37.8
+     - 38.5
+     - 38.5
+     - 38.8
    * - M2
-     - 8.9
-     - 9.4
-     - 7.9
+     - 6.4
+     - 6.8
+     - 5.8
    * - M3 and M4
-     - 44.6
-     - 42.7
-     - 45.3
+     - 39.5
+     - 38.0
+     - 40.3
    * - Mf
-     - 35.5
-     - 34.1
-     - 36.2
+     - 37.1
+     - 36.0
+     - 37.6
    * - Leakage, 100 pA
-     - 7.5
-     - 7.6
-     - 7.7
-   * - vbp line (stack, sink, hold)
-     - 12.8
-     - 1.2
-     - 24.9
+     - 8.4
+     - 8.1
+     - 8.7
+   * - vbp line (stack, sink, filter)
+     - 74.7
+     - 62.6
+     - 86.8
    * - vbl line
-     - 1.6
-     - 1.0
-     - 2.3
+     - 12.0
+     - 10.4
+     - 13.6
    * - vcasn line
-     - 7.0
-     - 4.3
-     - 11.0
+     - 8.9
+     - 5.8
+     - 11.4
    * - vcasp line
-     - 0.7
-     - 0.7
-     - 0.7
+     - 0.9
+     - 0.9
+     - 0.9
    * - vgf line (reference, replicas)
-     - 1.3
-     - 1.3
-     - 1.4
+     - 3.5
+     - 3.2
+     - 3.8
    * - Discriminator and trim DAC
-     - 9.0
-     - 8.8
-     - 9.1
+     - 6.9
+     - 6.8
+     - 6.9
    * - Total
-     - 118.5
-     - 114.4
-     - 121.3
+     - 131.8
+     - 121.9
+     - 140.6
 
-The vbp line is largest at ff and 70 C, where the chain conducts best. The
-noise row (at most 200 e) and the stretch row at typical (at most 130 e)
-are met.
+The vbp line is still the largest term after M1's channel noise. The noise
+row (at most 200 e) is met, the stretch row at typical (at most 130 e) is
+missed by 2 e on the schematic and 3 e on the drawn cells.
 
 2 PMOS cascode bias
 ===================

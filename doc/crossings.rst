@@ -1,25 +1,30 @@
 .. ==========================================================================
-.. crossings.rst              pulse bench at the crossing corners
+.. crossings.rst              benches at the crossing corners
 .. ==========================================================================
 
 ===================
 Crossing corners
 ===================
 
+The crossing corners pair the ends of the supply and temperature ranges
+with the other transistor corner, and the passives against the
+transistors. They run outside CI with ``make crossings``. Every figure
+below is from ``signoff sim benches/crossings.toml BENCH --corner <the
+five crossings>`` (margins from benches/crossings_operating.toml) on the
+revision that this file comes with: the amplifier and the discriminator
+from their extracted layouts, the other blocks from their netlists, no
+mismatch samples. The calibration bench over mismatch has not been run at
+the crossings.
+
 1 Pulse bench
 =============
 
-The crossing corners pair the ends of the supply and temperature ranges
-with the other transistor corner, and the passives against the
-transistors. They run outside CI with ``make crossings``. The figures below
-are from the schematic, in the run
-``signoff sim benches/crossings.toml pulse --corner <the five crossings>``
-of this revision. The discriminator and channel benches have not been run
-at the crossings yet.
+The table below gives the pulse rows. The rows that once missed at a
+crossing are held there by signoff/crossings.toml, which CI runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 12 12 13 28
+   :widths: 24 13 12 12 13 26
 
    * - Corner
      - Gain (mV/ke)
@@ -28,44 +33,134 @@ at the crossings yet.
      - Linearity (%)
      - tau_f (ns), four pulses
    * - ss, 1.71 V, 70 C, high R and C
-     - 17.17
-     - 37.0
-     - 0.94
-     - 3.53
-     - 115.5 to 125.0
+     - 16.55
+     - 56.6
+     - 1.00
+     - 0.35
+     - 119.9 to 137.9
    * - ff, 1.71 V, 70 C, low R and C
-     - 25.14
-     - 44.5
-     - 1.27
-     - 3.94
-     - 111.7 to 123.3
+     - 23.89
+     - 62.7
+     - **1.51**
+     - 0.64
+     - 138.1 to 155.0
    * - ff, 1.89 V, -20 C, low R and C
-     - 25.27
-     - 51.3
-     - **1.71**
-     - 3.43
-     - 127.5 to 147.4
+     - 23.73
+     - 69.6
+     - **2.02**
+     - 2.02
+     - 155.6 to 176.2
    * - ss, 1.71 V, -20 C, low R and C
-     - 24.95
-     - 51.2
-     - **1.60**
-     - **5.89**
-     - 117.3 to 134.8
+     - 23.24
+     - 66.8
+     - **1.68**
+     - 0.23
+     - 129.6 to 149.9
    * - ff, 1.89 V, 70 C, high R and C
-     - 17.49
-     - 33.0
-     - 0.97
-     - 1.94
-     - 118.8 to 130.7
+     - 17.03
+     - 50.0
+     - 1.09
+     - 0.56
+     - 123.9 to 155.6
 
-2 Misses
+The linearity miss of the first cut at ss, 1.71 V, -20 C with low
+capacitors (5.89 %) is mended by the coupling of the output onto Mf's
+gate. The return still misses with low capacitors when cold, and now
+also at ff, 1.71 V, 70 C. There the feedback current follows the low
+Cref, and tau_f is longer cold than hot because the replicas work far
+above Mf's drain-source voltage (design review, finding F2).
+
+2 Discriminator, channel and start-up
+=====================================
+
+The table below gives the discriminator bench (driven at the amplifier's
+baseline), the channel bench and the start-up bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 10 11 11 8 10 8 8
+
+   * - Corner
+     - LSB (mV)
+     - Range (mV)
+     - Hysteresis (mV)
+     - Recovery (ns)
+     - Counts, idle
+     - Calibration (cycles)
+     - Channel start-up (us)
+     - Bias start-up (us)
+   * - ss, 1.71 V, 70 C
+     - 1.264
+     - -20.6, 19.4
+     - 0.10
+     - 537
+     - 1, 0
+     - 36
+     - 2.50
+     - **4.06**
+   * - ff, 1.71 V, 70 C
+     - 1.477
+     - -23.9, 22.4
+     - 0.09
+     - 407
+     - 1, 0
+     - 36
+     - 3.30
+     - 3.80
+   * - ff, 1.89 V, -20 C
+     - 1.336
+     - -21.8, 20.4
+     - 0.07
+     - 428
+     - 1, 0
+     - 36
+     - **5.65**
+     - **6.94**
+   * - ss, 1.71 V, -20 C, low
+     - 1.197
+     - -19.8, 18.6
+     - 0.08
+     - 549
+     - 1, 0
+     - 36
+     - 2.81
+     - 3.91
+   * - ff, 1.89 V, 70 C, high
+     - 1.482
+     - -23.9, 22.4
+     - 0.09
+     - 382
+     - 1, 0
+     - 36
+     - 3.27
+     - 2.98
+
+The channel counts exactly one hit with no idle count and calibrates in
+36 cycles at every crossing. The discriminator's recovery misses the
+350 ns that the search allows at every crossing, as at the CI corners.
+At ff, 1.89 V, -20 C the replica reference starts slowly (6.94 us to
+settle within 2 % after the 10 ns supply ramp), and the channel's
+baseline settles only 5.65 us after the supply. At ss, 1.71 V, 70 C the
+PMOS cascode bias settles in 4.06 us.
+
+3 Saturation margins
+====================
+
+The margins bench (schematic, from ``signoff sim
+benches/crossings_operating.toml margins``) gives M3 at least 0.21 V at
+the 10,000-electron peak at every crossing except ff, 1.71 V, 70 C, where
+it keeps 0.048 V. vcasp follows vdd while the peak is set from vss, so
+the low supply with the fast PMOS leaves M3 little room.
+
+4 Misses
 ========
 
-The return after 10,000 electrons misses its 1.5 us limit at both cold
-corners with low capacitors. There the feedback current is set by the
-low Cref and the low thermal voltage, and with tau_f held above 100 ns the
-slew of the 10,000-electron pulse through Mf alone takes about 1.5 us.
-Meeting both limits there needs a larger Cf, which the gain limit at ss
-with high capacitors (17.1 mV/ke against 16) leaves little room for. At
-ss, 1.71 V, -20 C with low capacitors the linearity also misses, at
-5.89 %. Both cases stay on the pending list.
+The list below gives what still misses at the crossings. Each item is on
+the pending list.
+
+- Return after 10,000 electrons with low capacitors: 2.02, 1.68 and
+  1.51 us (signoff/crossings.toml, row return_low_cap).
+- Discriminator recovery, 382 to 549 ns against 350 ns.
+- Start-up at ff, 1.89 V, -20 C (channel 5.65 us, reference 6.94 us) and
+  of the bias lines at ss, 1.71 V, 70 C (4.06 us).
+- M3's margin at ff, 1.71 V, 70 C (0.048 V against 0.2 V).

@@ -43,37 +43,61 @@ The channel is built from four analog blocks and one logic block.
 ## 2 Results
 
 The table below gives the figures of the locked rows at the three CI
-corners. Every figure is from the schematic, simulated in ngspice by the
-bench named in the second column, in the CI run `signoff run
-signoff/pixel.toml` of this revision. Calibration figures are the range
-over the ten fixed-seed mismatch samples.
+corners, from the CI run `signoff run signoff/pixel.toml` of this
+revision. The amplifier and the discriminator are simulated from their
+extracted layouts (section 6), the replica bias, the trim DAC and the kit
+cells from their netlists. Calibration figures are the range over the ten
+fixed-seed mismatch samples. The schematic column at tt_1v80_27C is from
+`signoff sim signoff/pixel.toml pulse noise loop channel --schematic
+--corner tt_1v80_27C` on the same netlists.
+
+| Row | Bench | Limit | tt schematic | tt extracted | ss extracted | ff extracted | Unit |
+|---|---|---|---|---|---|---|---|
+| gain | pulse | 16 to 26 | 20.75 | 19.97 | 16.46 | 23.93 | mV/ke |
+| peaking | pulse | at most 200 | 51.5 | 58.3 | 52.0 | 62.0 | ns |
+| return | pulse | at most 1.5 | 1.449 | 1.442 | 1.267 | 1.411 | us |
+| linearity | pulse | at most 5 | 0.14 | 0.72 | 0.08 | 0.36 | % |
+| feedback_time_constant | pulse | 100 to 300 | 123 to 157 | 135 to 161 | 127 to 151 | 127 to 144 | ns |
+| noise | noise | at most 200 | 132.0 | 133.3 | 122.7 | 142.8 | e rms |
+| noise_typical | noise | at most 130 (stretch) | 132.0 | 133.3 | - | - | e rms |
+| stability | loop | at least 60 | 86.0 | 85.2 | 86.5 | 83.3 | deg |
+| count_typical | channel | exactly 1 | 1 | 1 | - | - | counts |
+| count | channel | exactly 1 | 1 | 1 | 1 | 1 | counts |
+| idle | channel | 0 | 0 | 0 | 0 | 0 | counts |
+| calibration_time | channel | at most 40 | 36 | 36 | 36 | 36 | cycles |
+| startup | channel | at most 4 | 2.18 | 3.24 | 2.66 | 3.30 | us |
+| reference_startup | startup | at most 4 | - | 3.89 | 3.74 | 3.19 | us |
+| power | channel | at most 40 | 24.1 | 24.1 | - | - | uW |
+| offset | calibration | -80 to 80 | - | -10.6 to 57.3 | -47.4 to 63.9 | -12.4 to 42.8 | e |
+| offset_untrimmed | calibration | reported | - | -309 to 356 | -450 to 317 | -161 to 414 | e |
+| trim_range | calibration | 1 to 30 | - | 11 to 21 | 10 to 20 | 13 to 22 | code |
+
+Every locked row that is built is met at every corner. The stretch rows
+gate nothing: the noise at typical is 133 e rms against 130, and the
+residual offset reaches 63.9 e against 40. The offsets lean positive by
+about 20 e at every corner, which is not yet explained. The channel draws
+about 13.4 uA at typical, above the budget of near 11 uA, mostly in the
+bias (input replica 1.95 uA, IBIAS stack 1.0 uA, DAC bias 0.87 uA,
+clock phases 0.63 uA), as the power bench of signoff/operating.toml
+shows branch by branch.
+
+The table below gives the rows of the project's own over mismatch, from
+the same CI run (10 fixed-seed samples at each corner, drawn cells
+extracted). Each cell gives the worst figure and how many samples meet
+the row.
 
 | Row | Bench | Limit | tt_1v80_27C | ss_1v71_m20C | ff_1v89_70C | Unit |
 |---|---|---|---|---|---|---|
-| gain | pulse | 16 to 26 | 20.8 | 17.1 | 25.1 | mV/ke |
-| peaking | pulse | at most 200 | 41.0 | 39.0 | 43.0 | ns |
-| return | pulse | at most 1.5 | 1.28 | 1.23 | 1.22 | us |
-| linearity | pulse | at most 5 | 4.17 | 3.87 | 4.19 | % |
-| feedback_time_constant | pulse | 100 to 300 | 122 to 139 | 127 to 142 | 108 to 120 | ns |
-| noise | noise | at most 200 | 138 | 131 | 143 | e rms |
-| noise_typical | noise | at most 130 (stretch) | 138 | - | - | e rms |
-| stability | loop | at least 60 | 90.0 | 91.3 | 87.7 | deg |
-| count_typical | channel | exactly 1 | 1 | - | - | counts |
-| count | channel | exactly 1 | 1 | 1 | 1 | counts |
-| idle | channel | 0 | 0 | 0 | 0 | counts |
-| calibration_time | channel | at most 40 | 40 | 40 | 40 | cycles |
-| startup | channel | at most 4 | 2.25 | 2.23 | 2.30 | us |
-| power | channel | at most 40 | 23.9 | - | - | uW |
-| offset | calibration | -80 to 80 | -34.5 to 24.3 | -40.5 to 21.9 | -28.5 to 17.6 | e |
-| offset_untrimmed | calibration | reported | -373 to 159 | -428 to 424 | -252 to 205 | e |
-| trim_range | calibration | 1 to 30 | 12 to 22 | 11 to 28 | 13 to 22 | code |
+| feedback_time_constant_mismatch | pulse_mismatch | 100 to 300 | 85.2, 7 of 10 | 94.5, 9 of 10 | 67.2, 2 of 10 | ns |
+| return_mismatch | pulse_mismatch | at most 1.5 | 1.76, 7 of 10 | 1.70, 9 of 10 | 1.78, 7 of 10 | us |
+| gain_mismatch | pulse_mismatch | 16 to 26 | 17.96, 10 of 10 | 15.56, 3 of 10 | 23.09, 10 of 10 | mV/ke |
+| linearity_mismatch | pulse_mismatch | at most 5 | 4.86, 10 of 10 | 3.11, 10 of 10 | 8.69, 5 of 10 | % |
+| first_decision | calibration | -0.12 to 0.12 | -0.16, 3 of 10 | -0.11, 10 of 10 | -0.28, 3 of 10 | mV |
 
-Every row in the table is met at every corner except the stretch rows,
-which gate nothing. The noise at typical is 138 e rms against the stretch
-target of 130, and one sample at ss_1v71_m20C ends at -40.5 e against the
-stretch offset of 40 e. The supply current is about 13 uA at typical,
-above the specification's budget of near 11 uA, because of the input
-replica in the bias (2 uA) and the faster cascode and DAC biases.
+These rows are missed and stand on the pending list with their figures.
+Mf's threshold mismatch still spreads tau_f by a sigma of 0.17 to 0.23 in
+ln tau_f, about three times what the return window allows, and the
+attempts are recorded in doc/failures/.
 
 Rows that are missed, and parts that are not built yet, are listed in
 signoff/pending, which CI prints.
@@ -88,35 +112,47 @@ make channel      # whole channel at tt_1v80_27C: counts, calibration cycles, po
 make test         # unit tests, logic testbench, pending list, signoff run on each configuration
 ```
 
-`make pulse`, `make noise`, `make loop`, `make calibration` and `make disc`
-run one bench at one corner (`CORNER=ss_1v71_m20C`, for example). `make
-logic` runs the Icarus testbench of the search. `make crossings` runs the
-crossing corners outside CI. `make layout` draws the amplifier and the
+`make pulse`, `make noise`, `make loop`, `make calibration`, `make disc`
+and `make startup` run one bench at one corner (`CORNER=ss_1v71_m20C`,
+for example). `make logic` runs the Icarus testbench of the search. `make
+crossings` runs every bench at the five crossing corners outside CI, and
+`make double-count` counts second edges over 200 hits in seeded noise. `make layout` draws the amplifier and the
 discriminator into build/layout, and `make picture` redraws doc/layout.png
 from them.
 
 ## 4 Tools
 
 The project needs ngspice 45 with XSPICE code models and d_cosim, Icarus
-Verilog 13, Python 3 with numpy and pytest, the sky130A kit under
-PDK_ROOT, and the machine's sign-off command `signoff`. `.ci/run` installs
-the Python packages and calls `make test`.
+Verilog 13, Python 3 with numpy and pytest, KLayout with its Python
+module in the interpreter that PYTHON_EXE names, Magic and Netgen, the
+sky130A kit under PDK_ROOT, and the machine's sign-off command `signoff`.
+`.ci/run` installs the Python packages, checks for the tools and calls
+`make test`.
 
 `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failed item is on the pending list, so the
 channel is not signed off while this list holds anything.
 
-The configuration is of kind models, which does not check that the corners
-exist, that the blocks are transistor netlists, or that a figure comes from
-a simulation. Here the three corners are in signoff/pixel.limits.toml,
+The configurations are signoff/pixel.toml (every locked row, on the drawn
+amplifier and discriminator), signoff/csa.toml and signoff/disc.toml (kind
+analog, the drawn cells alone with DRC, LVS and a row each),
+signoff/operating.toml (margins, power and noise terms, which read
+devices by their schematic names) and signoff/crossings.toml (the pulse
+rows at the crossings where they once missed). Kind models does not check
+that the corners exist, that the blocks are transistor netlists, or that
+a figure comes from a simulation. Here the three corners are in
+signoff/pixel.limits.toml,
 tests/test_circuits.py holds circuits/ to kit transistors, kit MIM
 capacitors and estimated wire loads, and each figure is computed by
 benches/measure.py from the output of its ngspice deck.
 
 ## 5 Documents
 
-doc/design_review.rst holds the findings against the plan and the runs
-that cover them. doc/failures/ holds one short note for each design
+doc/design_review.rst holds the findings against the plan and the first
+cut, and the runs that cover them. doc/crossings.rst gives the benches at
+the crossing corners, doc/bias_and_discriminator.rst the bias lines,
+margins, supply split and discriminator figures, and doc/double_count.rst
+the double-count run. doc/failures/ holds one short note for each design
 failure met while building the channel, with its cause and fix.
 
 ## 6 Layout
@@ -134,13 +170,13 @@ the order of the netlist, so a resize is a change of one line.
 
 doc/layout.png is written by `make picture` (layout/picture.py) from the
 two GDS files. The table below gives the drawn cells. DRC, LVS and the
-areas are from `signoff run signoff/csa.toml -j 1` and `signoff run
-signoff/disc.toml -j 1`, which also simulate the extracted netlists.
+areas are from the CI runs `signoff run signoff/csa.toml` and `signoff run
+signoff/disc.toml`, which also simulate the extracted netlists.
 
 | Cell | Size | Area | KLayout DRC | Magic DRC | LVS |
 |---|---|---|---|---|---|
-| csa | 45.12 x 24.83 um | 1120.3 um2 | 0 errors | 0 errors | match, 26 devices |
-| disc | 82.88 x 21.28 um | 1763.6 um2 | 0 errors | 0 errors | match, 40 devices |
+| csa | 30.62 x 22.73 um | 695.8 um2 | 0 errors | 0 errors | match |
+| disc | 82.88 x 21.28 um | 1763.6 um2 | 0 errors | 0 errors | match |
 
 The discriminator's input pair is common-centroid: the four W 5 L 2 lvt
 devices stand in the order A B B A (MPA1, MPB1, MPB2, MPA2), the right
@@ -151,17 +187,15 @@ apart, and share one top strap from the middle of the gap between them.
 Mf and the reset switches sit at the end of the amplifier's bottom row,
 next to the plates.
 
-The amplifier's load bias hold adds most of its area. The three W 0.42
-L 20 lvt devices of the hold chain are stacked right of the top row in an
-n-well of their own at vbp, tapped along their left side and their far
-edge, and the 10 x 10 um hold plate Ch closes the line of plates right of
-the bottom row. The coupling plate Cgc, which lifts Mf's gate with the
-output, stands right of Cfa, whose bottom plate is also out, so that no
-out plate faces the in plate of Cfb. Every fF between in or mid and out
-adds to Cf, so mid runs between the two reset tracks and Mf keeps its
-metal1 to one contact a column. In the discriminator the clamp gate
-diodes MR2 and MR3 sit left of the second stage, away from comp, and
-MR1 stands beside MS in the top row.
+The coupling plate Cgc, which lifts Mf's gate with the output, stands
+right of Cfa, whose bottom plate is also out, so that no out plate faces
+the in plate of Cfb. Every fF between in or mid and out adds to Cf, so mid
+runs between the two reset tracks and Mf keeps its metal1 to one contact
+a column. In the discriminator the clamp gate diodes MR2 and MR3 sit left
+of the second stage, away from comp, and MR1 stands beside MS in the top
+row. A hold of the load bias inside the amplifier (a switch, a chain of
+three lvt devices and a 10 x 10 um plate) was drawn and taken out again,
+because its release moved the baseline (doc/failures/).
 
 Each drawn cell has a configuration of kind analog with one row of its
 own on a bench of that cell alone. The table below gives these rows on
@@ -169,46 +203,16 @@ the extracted netlists.
 
 | Configuration | Row | Bench | Limit | tt_1v80_27C | ss_1v71_m20C | ff_1v89_70C | Unit |
 |---|---|---|---|---|---|---|---|
-| signoff/csa.toml | gain, 1,000 e with 100 fF and 100 pA | csa | 16 to 26 | 18.85 | 16.65 | 20.51 | mV/ke |
+| signoff/csa.toml | gain, 1,000 e with 100 fF and 100 pA | csa | 16 to 26 | 18.96 | 16.80 | 20.77 | mV/ke |
 | signoff/disc.toml | recovery to 0.25 LSB after a full-scale step | disc | at most 350 | 481 | 553 | 384 | ns |
 
-On the schematic the same benches give 20.46, 17.47 and 23.18 mV/ke and
-297, 334 and 258 ns (`signoff sim CONFIG BENCH --schematic` at the three
-corners). The extracted gain is 5 to 12 % lower, mostly because the
-wiring of the amplifier adds about 1.4 fF from mid to out, 1.1 fF from in
-to mid and 0.4 fF from in to out to Cf (failure note "Amplifier gain on
-the drawn load bias hold"). The recovery row is missed on the extracted
-discriminator and stands on the pending list (failure notes
-"Discriminator recovery on the extracted layout" and "Discriminator
-recovery against the shorter search").
-
-The table below gives the pixel benches at tt_1v80_27C on the extracted
-amplifier and discriminator against the schematic of this revision. Every
-figure is from `signoff sim signoff/pixel.toml BENCH --corner
-tt_1v80_27C`, the schematic ones with `--schematic`. The extracted runs
-simulate the extracted csa and disc through the layout keys of
-signoff/pixel.toml and the schematic repbias and trimdac.
-
-| Row | Bench | Limit | tt schematic | tt extracted | Unit |
-|---|---|---|---|---|---|
-| gain | pulse | 16 to 26 | 21.07 | 20.23 | mV/ke |
-| peaking | pulse | at most 200 | 51.5 | 58.3 | ns |
-| return | pulse | at most 1.5 | 1.460 | 1.454 | us |
-| linearity | pulse | at most 5 | 0.39 | 0.53 | % |
-| feedback_time_constant | pulse | 100 to 300 | 134 to 163 | 147 to 162 | ns |
-| noise | noise | at most 200 | 108.9 | 106.9 | e rms |
-| stability | loop | at least 60 | 86.0 | 85.1 | deg |
-| count | channel | exactly 1 | 1 | 1 | counts |
-| idle | channel | 0 | 0 | 0 | counts |
-| calibration_time | channel | at most 40 | 36 | 36 | cycles |
-| startup | channel | at most 4 | 2.55 | 3.27 | us |
-| power | channel | at most 40 | 24.3 | 24.2 | uW |
-
-The drawn cells take 0.72 us more to start, which leaves 0.73 us to the
-limit. Most of it is the discriminator's wiring, because the same run
-without the extracted capacitors of disc starts in 2.74 us. The
-calibration bench and the other two CI corners have not been
-run on the cells as drawn now.
+On the schematic the discriminator recovers in 297, 334 and 258 ns
+(`signoff sim signoff/disc.toml disc --schematic` at the three corners).
+The extracted gain is lower than the schematic's, mostly because the
+wiring of the amplifier adds about 1.4 fF from mid to out, 1.1 fF from in to mid and
+0.4 fF from in to out to Cf. The recovery row is missed on the extracted
+discriminator and stands on the pending list. The pixel benches on the
+drawn cells are in section 2.
 
 csa_out and the bias lines between blocks keep their estimated wire
 loads in circuits/pixel.spice, because they run outside both drawn
