@@ -8,8 +8,8 @@ Bias lines, margins and discriminator
 
 All figures below are from the schematic with no mismatch samples. Each
 table names the command that made it. Sections 2 to 4 were run with the
-load bias hold of section 1 in place, which moves the amplifier's load
-current by well under a percent.
+load bias hold of section 1 in place and have not been run again without
+it, except where a table says so.
 
 1 Load bias and noise
 =====================
