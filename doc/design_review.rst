@@ -146,9 +146,10 @@ those that held, with what was done about each.
 3 Runs that cover the serious findings
 ======================================
 
-The figures below are from the schematic, in the CI run ``signoff run
-signoff/pixel.toml`` of this revision, at the corners named. Ranges over
-mismatch are over the ten fixed-seed samples of each corner.
+The figures below are from the CI run ``signoff run signoff/pixel.toml``
+of this revision, with the amplifier and discriminator extracted from
+their layouts, at the corners named. Ranges over mismatch are over the
+ten fixed-seed samples of each corner.
 
 .. list-table::
    :header-rows: 1
@@ -159,27 +160,27 @@ mismatch are over the ten fixed-seed samples of each corner.
      - Figures
    * - R1
      - channel: startup, calibration_time, count
-     - start-up 2.25, 2.23 and 2.30 us, 40 cycles and exactly one count at
+     - start-up 3.24, 2.66 and 3.30 us, 36 cycles and exactly one count at
        tt_1v80_27C, ss_1v71_m20C and ff_1v89_70C
    * - R2
      - pulse: gain at ss_1v71_m20C and ff_1v89_70C
-     - 17.1 and 25.1 mV/ke against 16 to 26
+     - 16.46 and 23.93 mV/ke against 16 to 26
    * - R3
      - pulse: feedback_time_constant and return at every corner
-     - tau_f 122 to 139, 127 to 142 and 108 to 120 ns; return 1.28, 1.23
-       and 1.22 us at tt, ss and ff
+     - tau_f 135 to 161, 127 to 151 and 127 to 144 ns; return 1.44, 1.27
+       and 1.41 us at tt, ss and ff
    * - R4
      - calibration: offset over the seeds at every corner
-     - -34.5 to 24.3, -40.5 to 21.9 and -28.5 to 17.6 e at tt, ss and ff
+     - -10.6 to 57.3, -47.4 to 63.9 and -12.4 to 42.8 e at tt, ss and ff
    * - R5
      - pulse: gain and linearity at ss_1v71_m20C and ff_1v89_70C
-     - linearity 3.87 and 4.19 % against 5 %
+     - linearity 0.08 and 0.36 % against 5 %
    * - R6
      - channel and calibration at ss_1v71_m20C: count and offset
-     - one count; offset -40.5 to 21.9 e
+     - one count; offset -47.4 to 63.9 e
    * - R7
      - calibration: offset and trim_range over the seeds
-     - final codes 12 to 22, 11 to 28 and 13 to 22 at tt, ss and ff, off
+     - final codes 11 to 21, 10 to 20 and 13 to 22 at tt, ss and ff, off
        both rails
 
 4 Findings on the first cut
@@ -189,7 +190,8 @@ The first channel that met its rows on the nominal pixel was reviewed by
 running its benches beyond CI: the pulse bench over mismatch samples, the
 channel bench at the crossings, the operating points and the noise terms.
 The table below keeps each finding, what was done about it, and the row or
-run that covers it now. Figures are in section 5.
+run that covers it now. The figures are in the README's results and in
+the pending list, from the same CI run.
 
 .. list-table::
    :header-rows: 1
