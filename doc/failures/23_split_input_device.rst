@@ -4,7 +4,7 @@ Input device drawn as two fingers
 Failure
   The pulse bench at tt_1v80_27C on the first extracted amplifier gave
   tau_f of 139 to 158 ns and a return of 1.42 us, against 122 to 139 ns and
-  1.28 us on the schematic (run /tmp/runs/layout/pulse_x2, extracted csa
+  1.28 us on the schematic (signoff sim signoff/pixel.toml pulse, extracted csa
   and disc).
 
 Cause
@@ -17,5 +17,5 @@ Cause
 Fix
   M1 is drawn as one W 8 finger. The pulse bench at tt_1v80_27C on the
   extracted cells then gives tau_f of 124 to 142 ns and a return of
-  1.28 us (run /tmp/runs/layout/pulse_x3). Every other device is drawn
+  1.28 us (the same run). Every other device is drawn
   with fingers of the width of its schematic unit.

@@ -5,7 +5,7 @@ Failure
   The first drawn discriminator recovered from a full-scale step of the
   opposite sign to 0.25 LSB past its trip point in 987 ns at tt_1v80_27C,
   against 315 ns on the schematic and the 400 ns of four 10 MHz cycles
-  (run /tmp/runs/layout/disc_x, extracted disc, disc bench). The delay of
+  (signoff sim signoff/disc.toml disc, extracted disc). The delay of
   the counting step rose from 40 to 83 ns.
 
 Cause
