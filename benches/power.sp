@@ -115,8 +115,8 @@ save i(Vidd)
 + @m.xpixel.xbias.xcore.xpf.msky130_fd_pr__pfet_01v8[id]
 + @m.xpixel.xbias.xcore.xsl.msky130_fd_pr__pfet_01v8[id]
 tran 1n 7u 5u 1n
-meas tran supply_ua avg i(Vidd) from=6u to=7u
-let supply_ua = supply_ua*1e6
+meas tran supply_a avg i(Vidd) from=6u to=7u
+let supply_ua = supply_a*1e6
 meas tran amplifier_0 avg @m.xpixel.xcsa.xm4a.msky130_fd_pr__pfet_01v8[id] from=6u to=7u
 meas tran amplifier_1 avg @m.xpixel.xcsa.xm4b.msky130_fd_pr__pfet_01v8[id] from=6u to=7u
 meas tran amplifier_2 avg @m.xpixel.xcsa.xm4c.msky130_fd_pr__pfet_01v8[id] from=6u to=7u

@@ -75,11 +75,11 @@ fixed-seed mismatch samples. The schematic column at tt_1v80_27C is from
 Every locked row that is built is met at every corner. The stretch rows
 gate nothing: the noise at typical is 133 e rms against 130, and the
 residual offset reaches 63.9 e against 40. The offsets lean positive by
-about 20 e at every corner, which is not yet explained. The channel draws
-about 13.4 uA at typical, above the budget of near 11 uA, mostly in the
-bias (input replica 1.95 uA, IBIAS stack 1.0 uA, DAC bias 0.87 uA,
-clock phases 0.63 uA), as the power bench of signoff/operating.toml
-shows branch by branch.
+about 20 e at every corner, which is not yet explained. The power bench
+of signoff/operating.toml gives 13.5 uA at typical in the CI run, above
+the budget of near 11 uA, mostly in the bias (input replica, IBIAS stack,
+DAC bias and clock phases); doc/bias_and_discriminator.rst gives the split
+by branch.
 
 The table below gives the rows of the project's own over mismatch, from
 the same CI run (10 fixed-seed samples at each corner, drawn cells
