@@ -78,7 +78,7 @@ residual offset reaches 63.9 e against 40. The offsets lean positive by
 about 20 e at every corner, which is not yet explained. The power bench
 of signoff/operating.toml gives 13.5 uA at typical in the CI run, above
 the budget of near 11 uA, mostly in the bias (input replica, IBIAS stack,
-DAC bias and clock phases); doc/bias_and_discriminator.rst gives the split
+DAC bias and clock phases). doc/bias_and_discriminator.rst gives the split
 by branch.
 
 The table below gives the rows of the project's own over mismatch, from
