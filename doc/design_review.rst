@@ -118,10 +118,10 @@ those that held, with what was done about each.
      - Cold with low capacitors, I_s follows Cref down while the return
        still needs more current, so tau_f and return cannot both hold.
      - Still open (F2 in section 4). The configuration crossings holds the
-       pulse rows at ff, 1.89 V, -20 C and at ss, 1.71 V, -20 C with low
-       capacitors, where the return is 2.02 and 1.68 us on the schematic
-       while tau_f stays above 100 ns. Listed as pending
-       (cold_low_cap_return).
+       pulse rows at ff, 1.89 V, -20 C, at ss, 1.71 V, -20 C with low
+       capacitors and at ff, 1.71 V, 70 C, where the return is 2.02, 1.68
+       and 1.51 us on the drawn cells while tau_f stays above 100 ns.
+       Listed as pending (crossings:spec:return_low_cap).
    * - 4
      - tau_f measured only at 100 pA and with a 300-electron pulse reads
        high, hiding a time constant below 100 ns without leakage.
@@ -222,8 +222,8 @@ the pending list, from the same CI run.
      - serious
      - Not closed. Replicas held at a small drain voltage by stacked
        devices either settled too slowly or overturned the ratio.
-     - pulse bench at ss_1v71_m20C_low and ff_1v89_m20C (configuration
-       crossings); pending as cold_low_cap_return
+     - pulse bench at three crossings (configuration crossings); pending
+       as crossings:spec:return_low_cap
    * - F3
      - The load bias line gave 69 of the 138 e at typical.
      - serious
