@@ -8,15 +8,11 @@ pulse response of the pixel amplifier
 * ----------------------------------------------------------------------------
 
 .include ../circuits/pixel.spice
+.include pulse_fixture.spice
 
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
-
-.param qe     = 1.602176634e-19
-.param cinj   = 10f
-.param dv     = {qe/cinj}
-.param leak   = 1
 
 * Cumulative charge of the staircase, in electrons
 .param sa1 = 1000
@@ -32,47 +28,8 @@ pulse response of the pixel amplifier
 .param sb2 = {sb1 + 30}
 
 * ----------------------------------------------------------------------------
-* Sources
+* Charge staircase
 * ----------------------------------------------------------------------------
-
-* Supply, reference current and clock
-Vdd    vdd     0       PWL(0 0 1u {vdd})
-Vss    vss     0       0
-Ibias  vdd     ibias   1u
-Vclk   clk_s   0       PULSE(0 {vdd} 50n 1n 1n 49n 100n)
-Rclk   clk_s   clk     50
-
-* Trim code 16, half off
-Vhigh  high    0       {vdd}
-Vlow   low     0       0
-Rc4    high    code4   1k
-Rc3    low     code3   1k
-Rc2    low     code2   1k
-Rc1    low     code1   1k
-Rc0    low     code0   1k
-Rhalf  low     half    1k
-
-* Amplifier reset, released 2 us after the supply ramp as the search does.
-* The load bias is held on the amplifier's own node from the release on,
-* so an earlier release holds an unsettled level that drifts for microseconds.
-Vrst   rst_s   0       PWL(0 {vdd} 3u {vdd} 3.001u 0)
-Rrst   rst_s   rst     50
-
-* Global threshold line
-Vvth   vth_s   0       0.68
-Rvth   vth_s   vth     2k
-Cvth   vth     0       0.5p
-
-* ----------------------------------------------------------------------------
-* Sensor
-* ----------------------------------------------------------------------------
-
-* The leakage is a reverse-biased diode so that it carries shot noise. XTI 0
-* and a near-zero EG keep its 100 pA flat over temperature.
-Cdet   in      0       100f
-Vsub   sub     0       -1
-Dleak  sub     in      sensor
-.model sensor D(IS={100p*leak + 1e-24} N=1 XTI=0 EG=1e-3 CJO=0)
 
 * Charge staircase, one 10 ns ramp per pulse. Each train is switched off by
 * the parameter leak in the run that does not use it.
@@ -89,16 +46,6 @@ Vqa    qa      0       PWL(0 0
 Vqb    qb      qa      PWL(0 0
 + 4u    0                    4.01u  {-sb1*dv*(1-leak)}
 + 7u    {-sb1*dv*(1-leak)}   7.01u  {-sb2*dv*(1-leak)})
-Rq     qb      qs      50
-Cinj   qs      qm      {cinj}
-Vamm   in      qm      0
-
-* ----------------------------------------------------------------------------
-* Pixel
-* ----------------------------------------------------------------------------
-
-Xpixel in out vth ibias clk code4 code3 code2 code1 code0 half rst hit vdd vss pixel
-Xload  hit vss vss vdd vdd hit_buf sky130_fd_sc_hd__buf_1
 
 * ----------------------------------------------------------------------------
 * Control
