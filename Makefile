@@ -10,7 +10,7 @@ IVERILOG ?= iverilog
 PYTHON_EXE ?= python3
 BENCHES  := pulse noise loop channel calibration disc startup
 
-.PHONY: all test unit logic layout picture signoff pending $(BENCHES) crossings double-count clean
+.PHONY: all test unit logic flow layout picture signoff pending $(BENCHES) crossings double-count clean
 
 all: build/sar_cal.vvp
 
@@ -21,12 +21,11 @@ build/sar_cal.vvp: rtl/sar_cal.sv
 	@mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
 
-build/sar_cal_tb.vvp: rtl/sar_cal.sv tb/sar_cal_tb.sv
-	@mkdir -p build
-	$(IVERILOG) -g2012 -o $@ $^
+logic:
+	python3 tb/sar_bench.py --require-pass
 
-logic: build/sar_cal_tb.vvp
-	vvp -n $<
+flow:
+	python3 flow/sar_flow.py
 
 # ----------------------------------------------------------------------------
 # Layout of the amplifier and the discriminator

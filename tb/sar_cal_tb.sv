@@ -151,8 +151,10 @@ module sar_cal_tb;
             @(posedge clk);
             #1;
             cycles++;
-            if ($isunknown({trim, half, rst, done}))
+            if ($isunknown({trim, half, rst, done})) begin
                 fail($sformatf("unknown output at cycle %0d", cycles));
+                count_unknown($sformatf("at cycle %0d", cycles));
+            end
             if (rst !== 1'b0)
                 fail($sformatf("amplifier reset still on at cycle %0d", cycles));
             if (done === 1'b1)
