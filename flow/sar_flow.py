@@ -16,7 +16,7 @@ CONFIG    = os.path.join(ROOT, "flow", "config.mk")
 CORNERS   = ("slow", "fast")
 STAGE_DIR = os.path.join("sky130hd", "sar_cal", "base")
 
-# A clean run takes about five minutes on two cores, so this only catches a hang.
+# A clean run takes under two minutes on two cores, so this only catches a hang.
 RUN_LIMIT_S = 3600
 
 

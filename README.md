@@ -114,7 +114,9 @@ make test         # unit tests, logic testbench, pending list, signoff run on ea
 
 `make pulse`, `make noise`, `make loop`, `make calibration`, `make disc`
 and `make startup` run one bench at one corner (`CORNER=ss_1v71_m20C`,
-for example). `make logic` runs the Icarus testbench of the search. `make
+for example). `make logic` runs the Icarus testbench of the search and fails on a
+failed case or an unknown output, and `make flow` takes sar_cal through
+the stock OpenROAD flow in build/flow. `make
 crossings` runs every bench at the five crossing corners outside CI, and
 `make double-count` counts second edges over 200 hits in seeded noise. `make layout` draws the amplifier and the
 discriminator into build/layout, and `make picture` redraws doc/layout.png
@@ -124,7 +126,8 @@ from them.
 
 The project needs ngspice 45 with XSPICE code models and d_cosim, Icarus
 Verilog 13, Python 3 with numpy and pytest, KLayout with its Python
-module in the interpreter that PYTHON_EXE names, Magic and Netgen, the
+module in the interpreter that PYTHON_EXE names, Magic and Netgen,
+OpenROAD and Yosys with the OpenROAD flow scripts under FLOW_HOME, the
 sky130A kit under PDK_ROOT, and the machine's sign-off command `signoff`.
 `.ci/run` installs the Python packages, checks for the tools and calls
 `make test`.
@@ -219,3 +222,34 @@ loads in circuits/pixel.spice, because they run outside both drawn
 cells. The input node lies wholly inside the amplifier, so its estimate
 is gone.
 
+## 7 Search logic
+
+sar_cal is judged by two command benches of signoff/pixel.toml, which
+run once and simulate no analog corner. sar_bench (tb/sar_bench.py)
+runs the self-checking testbench tb/sar_cal_tb.sv in Icarus around a
+comparator model whose trip point moves with the code and the half-LSB
+unit. It searches 311 cases (offsets from -24 to 24 mV in steps of
+0.37 mV, with the comparator settling at once and three cycles late, and
+upset LSB decisions that only the check step can mend), and resets the
+logic before the first clock and in the middle of a search. A case fails
+on a code other than the rounded one, a residual beyond half an LSB, a
+search of other than 36 cycles or an output that moves after done, and
+every unknown output is counted. sar_flow (flow/sar_flow.py, with
+flow/config.mk and flow/sar_cal.sdc) takes sar_cal through the stock
+OpenROAD flow for sky130hd with a 100 ns clock, a 5 % derate early and
+late, seed 1 and the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty views, and reads the worst slack of each view after
+extraction. Setup is set by comp into the falling-edge synchroniser
+stage, which has half a period less the 20 ns input delay. The planted
+fault tests/faults/half_left_on.patch, which leaves the half-LSB unit on
+after done, gives 311 failures in logic_bench. The table below gives the
+figures of `signoff sim signoff/pixel.toml sar_bench` and `signoff sim
+signoff/pixel.toml sar_flow`.
+
+| Row | Figure | Limit | Value | Unit |
+|---|---|---|---|---|
+| logic_bench | sar_bench.failures | at most 0 | 0 | cases |
+| logic_reset | sar_bench.x_outputs | at most 0 | 0 | outputs |
+| logic_routing | sar_flow.route_violations | at most 0 | 0 | violations |
+| logic_setup | sar_flow.setup_slack_ns | at least 0 | 29.78 (slow) | ns |
+| logic_hold | sar_flow.hold_slack_ns | at least 0 | 0.278 (fast) | ns |
