@@ -10,7 +10,7 @@ IVERILOG ?= iverilog
 PYTHON_EXE ?= python3
 BENCHES  := pulse noise loop channel calibration disc startup
 
-.PHONY: all test unit logic layout picture signoff pending $(BENCHES) crossings double-count clean
+.PHONY: all test unit logic layout picture plots signoff pending $(BENCHES) crossings double-count clean
 
 all: build/sar_cal.vvp
 
@@ -42,6 +42,15 @@ picture: layout
 # ----------------------------------------------------------------------------
 $(BENCHES): build/sar_cal.vvp
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# The runs that `signoff sim $(CONFIG) pulse channel --corner $(CORNER)` leaves
+PLOT_RUNS := build/signoff/pixel.sim.pulse+channel/spec
+
+plots:
+	python3 doc/plots.py $(PLOT_RUNS)/pulse/$(CORNER) $(PLOT_RUNS)/channel/$(CORNER)
 
 # ----------------------------------------------------------------------------
 # Crossing corners, outside CI
