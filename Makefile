@@ -52,6 +52,17 @@ plots:
 	python3 doc/plots.py $(PLOT_RUNS)/pulse/$(CORNER) $(PLOT_RUNS)/channel/$(CORNER)
 
 # ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+# The model bench at the three corners, then its predictions and plots
+MODEL_CORNERS := tt_1v80_27C,ss_1v71_m20C,ff_1v89_70C
+MODEL_RUN     := build/model
+
+model: layout
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 3 --out $(MODEL_RUN)
+	python3 model/report.py $(MODEL_RUN)/spec/model --plots doc | tee $(MODEL_RUN)/predictions.txt
+
+# ----------------------------------------------------------------------------
 # Crossing corners, outside CI
 # ----------------------------------------------------------------------------
 CROSSINGS        := ss_1v71_70C,ff_1v71_70C,ff_1v89_m20C,ss_1v71_m20C_low,ff_1v89_70C_high

@@ -237,6 +237,14 @@ def noise_volts(amp, terms, c_det, leakage, frequency=None):
     return float(np.sqrt(integrate(frequency, sum(spectra.values()))))
 
 
+def decision_noise_volts(amp, terms, bandwidth, frequency=None):
+    """Noise at csa_out as the discriminator's first stage passes it to a decision."""
+    frequency = np.logspace(3, 9, 1201) if frequency is None else frequency
+    spectra = output_spectra(amp, terms, frequency, amp.c_det, amp.leakage)
+    limited = sum(spectra.values()) / (1 + (frequency / bandwidth) ** 2)
+    return float(np.sqrt(integrate(frequency, limited)))
+
+
 # ----------------------------------------------------------------------------
 # Double counts
 # ----------------------------------------------------------------------------

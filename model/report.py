@@ -62,7 +62,7 @@ def predictions(pixel):
     amp = pixel.amplifier
     gain = model.gain_mv_per_ke(amp)
     noise = model.noise_electrons(amp, pixel.noise, amp.c_det, amp.leakage)
-    noise_v = model.noise_volts(amp, pixel.noise, amp.c_det, amp.leakage)
+    noise_v = model.decision_noise_volts(amp, pixel.noise, pixel.discriminator.bandwidth)
     before, after, codes, sigma = model.dispersion(pixel, noise_v, PIXELS, SEED)
     quiet_before, quiet_after, _, _ = model.dispersion(pixel, 0.0, PIXELS, SEED)
     per_e = gain * 1e-6
@@ -71,6 +71,7 @@ def predictions(pixel):
     return {
         "gain_mv_per_ke": gain,
         "noise_e": noise["total"],
+        "decision_noise_e": noise_v / (gain * 1e-6),
         "noise_terms_e": {name: value for name, value in noise.items() if name != "total"},
         "offset_sigma_before_e": sigma / per_e,
         "offset_before_e": before / per_e,
@@ -109,6 +110,7 @@ def summary(corner, result, transistors):
         lines.append(f"    noise_{name}_e{' ' * (18 - len(name))}= {value:.1f}")
     after = np.abs(result["offset_after_e"])
     lines += [
+        f"  decision_noise_e          = {result['decision_noise_e']:.1f}",
         f"  offset_sigma_before_e     = {result['offset_sigma_before_e']:.1f}",
         f"  offset_after_rms_e        = {np.sqrt(np.mean(result['offset_after_e'] ** 2)):.1f}",
         f"  offset_after_worst_e      = {after.max():.1f}",
