@@ -19,6 +19,7 @@ import pixel_model as model
 COPY = "xcopy"
 FIXTURE_INCLUDES = ["circuits/pixel.spice", "benches/pulse_fixture.spice"]
 COPY_INCLUDES = ["benches/resistor_copy.spice"]
+MIRRORS = ("mf_replica", "load_replica", "feed_mirror", "core_mirror", "core_copy")
 C_DET = 100e-15
 LEAKAGE = 100e-12
 
@@ -51,6 +52,34 @@ def injection_capacitance():
     raise blocks.BlockError("pulse fixture has no cinj")
 
 
+def feedback_terms(role, values, sigma, thermal_voltage):
+    """Sigma of ln of Mf's current, by source.
+
+    Mf's gate goes as its threshold against the mean of its replicas, its
+    source as IN against the input replica's inr, and its current with the
+    reference current that the replicas carry. That current is the PTAT
+    core's, UT ln 8 f Cref, copied through two mirrors.
+    """
+    bias = f"{COPY}.xbias"
+    csa = f"{COPY}.xcsa"
+    mf, m1 = role["mf"][0], role["m1"][0]
+    gate = ratio(values, csa, mf)
+    load_ratio = ratio(values, bias, role["load_replica"][0])
+    core_ratio = ratio(values, bias, role["core_mirror"][0])
+    ln_8 = np.log(len(role["core_array"]))
+    pair = lambda one, many: np.hypot(sigma(one[0], len(one)), sigma(many[0], len(many)))
+    return {
+        "mf_against_replicas": pair(role["mf"], role["mf_replica"]) * gate,
+        "in_against_inr": pair(role["m1"], role["m1_replica"]) / thermal_voltage,
+        "load_against_replica": pair(role["load"], role["load_replica"]) * load_ratio
+                                / ratio(values, csa, m1) / thermal_voltage,
+        "replica_feed": pair(role["feed_mirror"], role["core_mirror"])
+                        * ratio(values, bias, role["feed_mirror"][0]),
+        "core_mirror": pair(role["core_copy"], role["core_mirror"]) * core_ratio / ln_8,
+        "core_array": pair(role["core_diode"], role["core_array"]) / (thermal_voltage * ln_8),
+    }
+
+
 def run_blocks(folder, header, netlist, temperature):
     cells = blocks.read_cells(Path(netlist).read_text())
     role = blocks.roles(cells)
@@ -61,7 +90,7 @@ def run_blocks(folder, header, netlist, temperature):
 
     small = blocks.compose("small_signal.sp", folder, header, netlist, COPY_INCLUDES,
                            probes=probes(csa, role["m1"] + role["mf"] + role["load"][:1])
-                           + probes(bias, role["mf_replica"][:1]))
+                           + probes(bias, [role[name][0] for name in MIRRORS]))
     blocks.run(small)
     operating = blocks.read_printed(folder / "op.txt")
     values = blocks.read_printed(folder / "probes.txt")
@@ -99,7 +128,12 @@ def run_blocks(folder, header, netlist, temperature):
     sums = blocks.noise_terms(blocks.read_noise_devices(folder / "noise_terms.txt"), names)
     # The sensor diode's own noise is the leakage's shot noise, which the
     # model writes as 2 q I, so the diode's term is left out.
-    terms = [model.NoiseTerm(name, blocks.TERM_KINDS[name], white, flicker)
+    # The bias term takes the spectrum of the load bias line, which its
+    # filter holds below the loop's bandwidth.
+    # ngspice writes the spectrum in V per root hertz.
+    bias_frequency, bias_density = blocks.read_columns(folder / "bias_noise.data", 2)
+    shapes = {"bias": [bias_frequency.tolist(), (bias_density ** 2).tolist()]}
+    terms = [model.NoiseTerm(name, blocks.TERM_KINDS[name], white, flicker, shapes.get(name))
              for name, (white, flicker) in sums.items() if name != "sensor"]
     noise_total = blocks.read_printed(folder / "noise_terms.txt")["onoise_total"]
     noise_points = blocks.read_noise_points(folder / "points.txt")
@@ -127,7 +161,7 @@ def run_blocks(folder, header, netlist, temperature):
             "pair": sigma(pair, per_side) * np.sqrt(2),
             "pair_load": sigma(disc_load, load_side) * np.sqrt(2) * ratio(values, disc, disc_load) / pair_ratio,
         },
-        ln_feedback=float(np.hypot(sigma(mf), sigma(replica, len(role["mf_replica"]))) * ratio(values, csa, mf)),
+        feedback_terms=feedback_terms(role, values, sigma, amplifier.thermal_voltage),
         unit_sigma=float(sigma(unit_device) * ratio(values, dac, unit)))
 
     pixel = model.Pixel(os.environ["SIGNOFF_CORNER"], temperature, amplifier, terms,

@@ -79,7 +79,7 @@ def roles(cells):
     for cell in ("csa", "disc", "repbias_core", "trimdac"):
         if cell not in cells:
             raise BlockError(f"cell {cell} missing from the netlist")
-    csa, disc = cells["csa"], cells["disc"]
+    csa, disc, bias = cells["csa"], cells["disc"], cells["repbias_core"]
     nfet = lambda device: "nfet" in device.model
     return {
         "m1":         pick(csa, "input device", lambda d: nfet(d) and d.gate == "in"),
@@ -90,8 +90,14 @@ def roles(cells):
         "pair_inn":   pick(disc, "input pair device on inn", lambda d: d.gate == "inn"),
         "disc_load":  pick(disc, "first-stage load", lambda d: nfet(d) and d.gate in ("trim_p", "trim_n")
                            and d.drain in ("trim_p", "trim_n")),
-        "mf_replica": pick(cells["repbias_core"], "Mf replica", lambda d: nfet(d) and d.gate == "vgf"
-                           and d.drain == "vgf"),
+        "mf_replica": pick(bias, "Mf replica", lambda d: nfet(d) and d.gate == "vgf" and d.drain == "vgf"),
+        "m1_replica": pick(bias, "input replica", lambda d: nfet(d) and d.gate == "inr"),
+        "load_replica": pick(bias, "load replica", lambda d: d.gate == "vbp"),
+        "feed_mirror": pick(bias, "replica feed", lambda d: d.gate == "vp" and d.drain == "vgf"),
+        "core_mirror": pick(bias, "core mirror diode", lambda d: d.gate == "vp" and d.drain == "vp"),
+        "core_copy": pick(bias, "core mirror copy", lambda d: d.gate == "vp" and d.drain == "ng"),
+        "core_diode": pick(bias, "core diode", lambda d: nfet(d) and d.gate == "ng" and d.drain == "ng"),
+        "core_array": pick(bias, "core array", lambda d: nfet(d) and d.gate == "ng" and d.source == "sc"),
         "dac_unit":   pick(cells["trimdac"], "DAC unit", lambda d: d.gate == "vbt")[:2],
     }
 
@@ -266,7 +272,7 @@ def term_of(name, names):
     raise BlockError(f"noise device {name} belongs to no term")
 
 
-TERM_KINDS = {"input": "series", "cascode": "series", "load": "series", "bias": "series",
+TERM_KINDS = {"input": "series", "cascode": "output", "load": "series", "bias": "series",
               "feedback": "parallel", "reset": "parallel", "sensor": "parallel",
               "discriminator": "output"}
 

@@ -51,6 +51,14 @@ class NoiseTerm:
     kind: str          # series, parallel or output
     white: float       # V^2 at the output, integrated over the band
     flicker: float     # the same, flicker part
+    shape: list = None # [frequency, density] of a band-limited source, else white and 1/f
+
+    def density(self, frequency):
+        """Spectral shape of the source, 1 at the lowest frequency where it is band-limited."""
+        if self.shape is None:
+            return None
+        known, density = np.asarray(self.shape[0]), np.asarray(self.shape[1])
+        return np.interp(frequency, known, density) / density[0]
 
 
 @dataclass
@@ -63,8 +71,12 @@ class Discriminator:
 @dataclass
 class Mismatch:
     offset_terms: dict          # sigma at the discriminator input, by source (V)
-    ln_feedback: float          # sigma of ln g_f
+    feedback_terms: dict        # sigma of ln g_f, by source
     unit_sigma: float           # sigma of one DAC unit's current, relative
+
+    @property
+    def ln_feedback(self):
+        return float(np.sqrt(sum(value ** 2 for value in self.feedback_terms.values())))
 
 
 @dataclass
@@ -187,16 +199,24 @@ def feedback_point(amp, leakage):
 
 
 def term_densities(amp, terms, frequency):
-    """Each term's input density, from its integrated output at the operating point."""
+    """Each term's source density, from its integrated output at the operating point.
+
+    A term with a shape keeps that spectrum (a bias line behind its filter),
+    the others split into a white and a 1/f part.
+    """
     z, h_series = transfer(amp, frequency)
-    shapes = {"series": np.abs(h_series) ** 2, "parallel": np.abs(z) ** 2,
-              "output": np.ones_like(frequency)}
+    transfers = {"series": np.abs(h_series) ** 2, "parallel": np.abs(z) ** 2,
+                 "output": np.ones_like(frequency)}
     densities = {}
     for term in terms:
-        shape = shapes[term.kind]
-        white = term.white / integrate(frequency, shape)
-        flicker = term.flicker / integrate(frequency, shape / frequency)
-        densities[term.name] = (term.kind, white, flicker)
+        gain = transfers[term.kind]
+        shape = term.density(frequency)
+        if shape is not None:
+            density = (term.white + term.flicker) / integrate(frequency, gain * shape) * shape
+        else:
+            density = (term.white / integrate(frequency, gain)
+                       + term.flicker / integrate(frequency, gain / frequency) / frequency)
+        densities[term.name] = (term.kind, density)
     return densities
 
 
@@ -207,8 +227,7 @@ def output_spectra(amp, terms, frequency, c_det, leakage):
     g_f, channel = feedback_point(amp, leakage)
     z, h_series = transfer(amp, frequency, c_det=c_det, g_f=g_f)
     spectra = {}
-    for name, (kind, white, flicker) in densities.items():
-        density = white + flicker / frequency
+    for name, (kind, density) in densities.items():
         if kind == "series":
             spectra[name] = density * np.abs(h_series) ** 2
         elif kind == "parallel":
@@ -216,7 +235,7 @@ def output_spectra(amp, terms, frequency, c_det, leakage):
                 density = density * channel / reference_channel
             spectra[name] = density * np.abs(z) ** 2
         else:
-            spectra[name] = density * np.ones_like(frequency)
+            spectra[name] = density
     spectra["leakage"] = 2 * ELECTRON * leakage * np.abs(z) ** 2
     return spectra
 

@@ -40,6 +40,11 @@ def test_roles_found_by_terminals():
     assert [d.name for d in role["pair_inp"]] == ["x28"]
     assert [d.name for d in role["disc_load"]] == ["x4", "x7"]
     assert [d.name for d in role["dac_unit"]] == ["xmu4_0t", "xmu4_0b"]
+    assert [d.name for d in role["mf_replica"]] == ["xmfr0", "xmfr1"]
+    assert [d.name for d in role["m1_replica"]] == ["xm1r"]
+    assert [d.name for d in role["feed_mirror"]] == ["xpf"]
+    assert [d.name for d in role["core_copy"]] == ["xpb0"]
+    assert [d.name for d in role["core_array"]] == ["xnb0"]
 
 
 def test_missing_cell_fails():

@@ -107,5 +107,12 @@ noise v(out) isignal dec 20 1k 1G 1
 setplot noise12
 echo point cdet 100f ileak 1n >> points.txt
 print onoise_total >> points.txt
+
+* Noise of the load bias line behind its filter, at the operating point
+alterparam ileak = 100p
+reset
+noise v(xcopy.vbp) isignal dec 20 1k 1G 1
+setplot noise13
+wrdata bias_noise.data onoise_spectrum
 .endc
 .end

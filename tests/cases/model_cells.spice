@@ -15,6 +15,14 @@ X7 trim_n trim_n vss vss sky130_fd_pr__nfet_01v8 ad=0.28 pd=2.57 as=0.28 ps=2.57
 .ends disc
 .subckt repbias_core ibias clk vgf vbl vcasn vcasp vbp vbd vbt vdd vss sc
 XMfr0 vgf vgf inr vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMfr1 vgf vgf inr vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XM1r n1r inr vss vss sky130_fd_pr__nfet_01v8 W=2.67 L=1 ad=0.774 as=0.774 pd=5.92 ps=5.92
+XM4r0 n2r vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPf vgf vp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPa0 vp vp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPb0 ng vp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNa ng ng vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNb0 vp ng sc vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends repbias_core
 .subckt trimdac code4 code3 code2 code1 code0 half trim_p trim_n vbt vdd vss
 XMU4_0T weight4 vbt weight4_4_0 vss sky130_fd_pr__nfet_01v8 W=0.5 L=19 ad=0.145 as=0.145 pd=1.58 ps=1.58
