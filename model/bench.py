@@ -234,6 +234,12 @@ def main():
     errors = [model.noise_volts(amp, pixel.noise, c_det, leak) / volts - 1
               for c_det, leak, volts in pixel.noise_points]
     print(f"noise_points_worst_error_pct = {100 * max(errors, key=abs):.2f}")
+    # Mf's gate law against the sweep with vgf riding on the output
+    step = 0.2
+    held = np.interp(step, amp.step, amp.current)
+    coupled = np.interp(step, extra["coupled_step"], extra["coupled"])
+    law = np.exp(amp.coupling * step / amp.mf_slope)
+    print(f"gate_law_error_pct = {100 * (held * law / coupled - 1):.2f}")
     print(f"feedback_capacitance_ff = {amp.c_f * 1e15:.3f}")
     print(f"input_capacitance_ff = {amp.c_in * 1e15:.3f}")
     print(f"open_loop_gain = {amp.a0:.1f}")

@@ -125,7 +125,9 @@ def pulse(amp, electrons, c_det=None, scale=1.0, span=3e-6, step=0.5e-9):
 
     Mf's current follows its measured curve, and its gate rides on the
     output through the coupling, which fades below the vgf line's corner.
-    scale multiplies Mf's current, as a threshold shift of Mf does.
+    The replicas that hold vgf are diodes of Mf's own kind, so they pull a
+    raised vgf back by exp(g / n UT) - 1 of their current. scale multiplies
+    Mf's current, as a threshold shift of Mf does.
     """
     c_det = amp.c_det if c_det is None else c_det
     c_node = amp.c_in + c_det + amp.c_inj
@@ -140,7 +142,7 @@ def pulse(amp, electrons, c_det=None, scale=1.0, span=3e-6, step=0.5e-9):
         d_out = (-amp.a0 * v_in - v_out) / tau_open
         feedback = scale * amp.feedback_current(v_out - v_in, gate, v_in) - scale * rest
         d_in = (-source + feedback + amp.c_f * d_out) / (c_node + amp.c_f)
-        d_gate = amp.coupling * d_out - gate / tau_gate
+        d_gate = amp.coupling * d_out - amp.mf_slope / tau_gate * np.expm1(gate / amp.mf_slope)
         return [d_in, d_out, d_gate]
 
     time = np.arange(0, span, step)

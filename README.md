@@ -39,6 +39,8 @@ The channel is built from four analog blocks and one logic block.
 | trimdac | circuits/trimdac.spice | 31 binary-weighted unit currents, half-LSB unit, code switches (typed out by circuits/trimdac_gen.py) |
 | pixel | circuits/pixel.spice | the four blocks and estimated wire loads, included by the benches |
 | sar_cal | rtl/sar_cal.sv | amplifier reset, two-flop synchroniser, five-bit search, one check step, half-LSB control |
+| model | model/pixel_model.py | gain, noise, offset and trim, feedback time constant and double counts, with parameters from the block runs of model/bench.py |
+| flow | flow/sar_flow.py | sar_cal through the stock OpenROAD flow for sky130hd at the slow and fast corners |
 
 ## 2 Results
 
@@ -120,12 +122,15 @@ the stock OpenROAD flow in build/flow. `make
 crossings` runs every bench at the five crossing corners outside CI, and
 `make double-count` counts second edges over 200 hits in seeded noise. `make layout` draws the amplifier and the
 discriminator into build/layout, and `make picture` redraws doc/layout.png
-from them.
+from them. `make model` runs the model bench at the three corners and
+writes the model's predictions and plots (doc/model.rst), and `make plots`
+redraws the datasheet's transistor plots from the pulse and channel runs
+of `signoff sim signoff/pixel.toml pulse channel`.
 
 ## 4 Tools
 
 The project needs ngspice 45 with XSPICE code models and d_cosim, Icarus
-Verilog 13, Python 3 with numpy and pytest, KLayout with its Python
+Verilog 13, Python 3 with numpy, scipy, matplotlib and pytest, KLayout with its Python
 module in the interpreter that PYTHON_EXE names, Magic and Netgen,
 OpenROAD and Yosys with the OpenROAD flow scripts under FLOW_HOME, the
 sky130A kit under PDK_ROOT, and the machine's sign-off command `signoff`.
@@ -151,7 +156,8 @@ benches/measure.py from the output of its ngspice deck.
 
 ## 5 Documents
 
-doc/design_review.rst holds the findings against the plan and the first
+doc/datasheet.rst is the channel's datasheet, and doc/model.rst describes
+the model and its block simulations. doc/design_review.rst holds the findings against the plan and the first
 cut, and the runs that cover them. doc/crossings.rst gives the benches at
 the crossing corners, doc/bias_and_discriminator.rst the bias lines,
 margins, supply split and discriminator figures, and doc/double_count.rst
