@@ -46,12 +46,20 @@ def transistor_values(path):
     path = Path(path)
     if not path.exists():
         return None
-    values = {}
+    values, samples = {}, {}
     with open(path) as handle:
         for row in csv.DictReader(handle):
             corner = row["where"].split()[0].split("/")[0]
             values.setdefault((row["row"], corner), []).append(float(row["value"]))
+            samples.setdefault((row["row"], corner), {}).setdefault(row["where"], []).append(float(row["value"]))
+    values["samples"] = samples
     return values
+
+
+def ln_sigma(samples):
+    """Sigma over the samples of each sample's mean ln tau_f."""
+    means = [np.mean(np.log(values)) for values in samples.values()]
+    return float(np.std(means, ddof=1)) if len(means) > 1 else None
 
 
 # ----------------------------------------------------------------------------
@@ -102,6 +110,22 @@ def sweeps(pixel):
 # Output
 # ----------------------------------------------------------------------------
 
+def sensor_lines(pixel, by_capacitance, by_leakage):
+    amp = pixel.amplifier
+    lines = [f"  noise_at_300ff_e          = {by_capacitance[-1]:.1f}",
+             f"  noise_at_1na_e            = {by_leakage[-1]:.1f}"]
+    above = np.nonzero(by_capacitance > 200)[0]
+    if len(above):
+        reach = np.interp(200, by_capacitance, C_DET) * 1e15
+        lines.append(f"  noise_reaches_200e_at_ff  = {reach:.0f}")
+    for c_det, leak, volts in pixel.noise_points:
+        model_volts = model.noise_volts(amp, pixel.noise, c_det, leak)
+        lines.append(f"  point {c_det * 1e15:.0f} fF {leak * 1e12:.0f} pA: transistors "
+                     f"{volts * 1e3:.3f} mV, model {model_volts * 1e3:.3f} mV, "
+                     f"{100 * (model_volts / volts - 1):+.1f} %")
+    return lines
+
+
 def summary(corner, result, transistors):
     lines = [f"{corner}",
              f"  gain_mv_per_ke            = {result['gain_mv_per_ke']:.3f}",
@@ -139,6 +163,9 @@ def summary(corner, result, transistors):
             np.max(np.abs(values)) if "worst" in label else values[0])
         lines.append(f"  transistors {label:24s} = {measured:.1f} (model {predicted:.1f}, "
                      f"{len(values)} values)")
+    spread = ln_sigma(transistors["samples"].get(("feedback_time_constant_mismatch", corner), {}))
+    if spread is not None:
+        lines.append(f"  transistors ln_tau_f_sigma       = {spread:.3f} (model {result['ln_tau_sigma']:.3f})")
     for row, within in (("feedback_time_constant_mismatch", lambda v: 100 <= v <= 300),
                         ("return_mismatch", lambda v: v <= 1.5)):
         values = transistors.get((row, corner))
@@ -169,7 +196,7 @@ def plots(results, folder):
     left.set_ylabel("noise (e rms)")
     left.legend(fontsize=7)
     figure.suptitle("Noise at csa_out, 1 kHz to 1 GHz: model lines, transistor points "
-                    "(model bench, csa and disc extracted)", fontsize=8)
+                    "(make model, csa and disc extracted)", fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "model_noise.png")
     plt.close(figure)
@@ -184,7 +211,7 @@ def plots(results, folder):
         axis.set_xlabel("threshold offset (e)")
     axes[0][0].set_ylabel(f"pixels of {PIXELS}")
     axes[0][0].legend(fontsize=7)
-    figure.suptitle("Threshold dispersion over the array, model (parameters from the model bench)",
+    figure.suptitle("Threshold dispersion over the array, model (make model, csa and disc extracted)",
                     fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "model_dispersion.png")
@@ -208,6 +235,7 @@ def main(argv=None):
         result = predictions(pixel)
         results[corner] = (pixel, result, *sweeps(pixel))
         print("\n".join(summary(corner, result, transistors)))
+        print("\n".join(sensor_lines(pixel, *results[corner][2:])))
     if arguments.plots:
         plots(results, Path(arguments.plots))
 

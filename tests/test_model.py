@@ -250,3 +250,36 @@ def test_search_ends_on_the_rails_beyond_the_range():
     random = np.random.default_rng(1)
     assert model.search(linear_trip(40e-3), 0.0, random) == 31
     assert model.search(linear_trip(-40e-3), 0.0, random) == 0
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+import report
+
+
+def test_sigma_of_mean_ln_over_samples():
+    samples = {"s1": [100.0, 100.0], "s2": [200.0, 200.0], "s3": [400.0, 400.0]}
+    assert report.ln_sigma(samples) == pytest.approx(np.log(2))
+    assert report.ln_sigma({"s1": [100.0]}) is None
+
+
+def test_transistor_values_by_sample(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "feedback_time_constant_mismatch,tt_1v80_27C sample 1,100,ns,layout\n"
+                    "feedback_time_constant_mismatch,tt_1v80_27C sample 2,200,ns,layout\n"
+                    "noise,tt_1v80_27C,133.3,e rms,layout\n")
+    values = report.transistor_values(path)
+    assert values[("noise", "tt_1v80_27C")] == [133.3]
+    assert len(values["samples"][("feedback_time_constant_mismatch", "tt_1v80_27C")]) == 2
+    assert report.transistor_values(tmp_path / "none.csv") is None
+    path.write_text("row,where,value,unit,netlist\nnoise,tt_1v80_27C,high,e rms,layout\n")
+    with pytest.raises(ValueError):
+        report.transistor_values(path)
+
+
+def test_missing_model_run_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        report.load(tmp_path / "model.json")
