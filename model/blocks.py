@@ -155,18 +155,23 @@ def run(path):
 PRINTED = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def read_printed(path):
-    """Values that ngspice's print wrote as 'name = value'."""
+def lines_of(path):
+    """The lines of a file that a deck wrote, which must be there."""
     path = Path(path)
     if not path.exists():
         raise BlockError(f"{path.name} missing")
+    return path.read_text().splitlines()
+
+
+def read_printed(path):
+    """Values that ngspice's print wrote as 'name = value'."""
     values = {}
-    for line in path.read_text().splitlines():
+    for line in lines_of(path):
         match = PRINTED.match(line)
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     if not values:
-        raise BlockError(f"{path.name} holds no values")
+        raise BlockError(f"{Path(path).name} holds no values")
     return values
 
 
@@ -238,11 +243,8 @@ NOISE_LINE = re.compile(r"^onoise_total([._])(\S+?)\s*=\s*([-+0-9.eE]+)\s*$")
 
 def read_noise_devices(path):
     """Integrated output noise of each device: total and flicker part (V rms)."""
-    path = Path(path)
-    if not path.exists():
-        raise BlockError(f"{path.name} missing")
     entries = {}
-    for line in path.read_text().splitlines():
+    for line in lines_of(path):
         match = NOISE_LINE.match(line.strip())
         if match:
             entries[match.group(2).lower()] = (match.group(1), float(match.group(3)))
@@ -252,7 +254,7 @@ def read_noise_devices(path):
         if flicker is not None:
             devices[name] = (value, flicker[1])
     if not devices:
-        raise BlockError(f"{path.name} holds no device noise")
+        raise BlockError(f"{Path(path).name} holds no device noise")
     return devices
 
 
@@ -294,9 +296,7 @@ def noise_terms(devices, names):
 def read_trips(path, codes=33, span=45e-3):
     """Trip of VTH against csa_out at each run of the discriminator deck (V)."""
     path = Path(path)
-    if not path.exists():
-        raise BlockError(f"{path.name} missing")
-    pairs = re.findall(r"^code\s*=\s*(\S+)\s*\ntrip\s*=\s*(\S+)\s*$", path.read_text(), re.M)
+    pairs = re.findall(r"^code\s*=\s*(\S+)\s*\ntrip\s*=\s*(\S+)\s*$", "\n".join(lines_of(path)), re.M)
     try:
         values = [(int(float(code)), float(trip)) for code, trip in pairs]
     except ValueError:
@@ -358,10 +358,8 @@ def spice_number(text):
 def read_noise_points(path, count=5):
     """Detector capacitance, leakage and integrated output noise of each extra run."""
     path = Path(path)
-    if not path.exists():
-        raise BlockError(f"{path.name} missing")
     found = re.findall(r"^point cdet (\S+) ileak (\S+)\s*\nonoise_total\s*=\s*(\S+)\s*$",
-                       path.read_text(), re.M)
+                       "\n".join(lines_of(path)), re.M)
     if len(found) != count:
         raise BlockError(f"{path.name} holds {len(found)} noise points, {count} expected")
     return [(spice_number(cdet), spice_number(leak), spice_number(value)) for cdet, leak, value in found]
