@@ -515,6 +515,7 @@ def trim_code(data):
 # sar_cal samples comp for its first decision on the falling edge seven and a
 # half clock cycles after the edge that releases the amplifier reset.
 FIRST_SAMPLE = 7.5 * 100e-9
+THRESHOLD_MOVE = 0.5e-3
 
 
 def first_decision_mv(data, pulses, index):
@@ -523,7 +524,19 @@ def first_decision_mv(data, pulses, index):
     time = data["time"]
     release = first_after(logic_edges(time, data["rst"], data["vdd"], rising=False),
                           time[0], "amplifier reset release")
-    settled = baseline_before(time, data["csa_out"], pulses[index][0])
+    end = pulses[index][0]
+
+    # The bench drops VTH before the gain pulse, and the discriminator's toggle
+    # kicks csa_out by a few tenths of a millivolt for several tau_f, so the
+    # baseline is taken before VTH leaves its trimmed level.
+    if "vth" in data:
+        later = time > release + FIRST_SAMPLE
+        level = value_at(time, data["vth"], release + FIRST_SAMPLE)
+        moved = np.nonzero(later & (np.abs(data["vth"] - level) > THRESHOLD_MOVE))[0]
+        if moved.size:
+            end = min(end, float(time[moved[0]]))
+
+    settled = baseline_before(time, data["csa_out"], end)
     return (value_at(time, data["csa_out"], release + FIRST_SAMPLE) - settled) * 1e3
 
 

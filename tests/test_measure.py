@@ -513,6 +513,17 @@ def test_first_decision_slow_pixel_reads_larger():
         measure.first_decision_mv(fast, pulses, 0))
 
 
+def test_first_decision_ignores_threshold_step_kick():
+    # VTH drops 300 ns before the gain pulse and the toggle kicks csa_out
+    data, pulses = release_record(-3e-3, 100e-9)
+    time = data["time"]
+    data["vth"] = np.where(time < 18.7e-6, 0.0, -6e-3)
+    after = np.clip(time - 18.8e-6, 0, None)
+    data["csa_out"] = data["csa_out"] + 0.4e-3 * np.exp(-after / 100e-9) * (time > 18.8e-6)
+    expected = -3 * np.exp(-750 / 100)
+    assert measure.first_decision_mv(data, pulses, 0) == pytest.approx(expected, abs=2e-3)
+
+
 def test_first_decision_without_release_fails():
     data, pulses = release_record(-3e-3, 200e-9)
     data["rst"][:] = 0.0

@@ -92,7 +92,6 @@ the row.
 | return_mismatch | pulse_mismatch | at most 1.5 | 1.76, 7 of 10 | 1.70, 9 of 10 | 1.78, 7 of 10 | us |
 | gain_mismatch | pulse_mismatch | 16 to 26 | 17.96, 10 of 10 | 15.56, 3 of 10 | 23.09, 10 of 10 | mV/ke |
 | linearity_mismatch | pulse_mismatch | at most 5 | 4.86, 10 of 10 | 3.11, 10 of 10 | 8.69, 5 of 10 | % |
-| first_decision | calibration | -0.12 to 0.12 | -0.16, 3 of 10 | -0.11, 10 of 10 | -0.28, 3 of 10 | mV |
 
 These rows are missed and stand on the pending list with their figures.
 Mf's threshold mismatch still spreads tau_f by a sigma of 0.17 to 0.23 in
