@@ -185,88 +185,24 @@ hit at 10.0 us gives one count.
 5 Results
 =========
 
-Every measured figure in this section is from the run ``signoff sim
-signoff/pixel.toml pulse channel --corner tt_1v80_27C -j 2``, with the
-amplifier and the discriminator simulated from their extracted layouts
-and the replica bias, the trim DAC and the kit buffers from their
-netlists, and no mismatch sample. A cell marked "-" has no run behind it
-in this revision of the datasheet. Each limit is the specification's.
+The tables of this section are written by doc/results.py into
+doc/results.rst. The extracted columns are the figures of the CI run
+``signoff run signoff/pixel.toml`` of this revision, in which the
+amplifier and the discriminator are simulated from their extracted
+layouts and the replica bias, the trim DAC and the kit cells from their
+netlists. The schematic column is the run ``signoff sim signoff/pixel.toml
+pulse noise loop channel startup model --schematic --corner tt_1v80_27C``.
+A range is the spread over the values of one corner (the four tau_f
+figures, or the ten fixed-seed mismatch samples), and a cell marked "-"
+has no run behind it. Each limit is the specification's, except those of
+first_decision and of the pulse rows over mismatch, which are the
+project's own. The noise is an estimate from .noise, integrated from
+1 kHz to 1 GHz, because the transient has no device noise.
 
-5.1 Amplifier
--------------
+.. include:: results.rst
 
-The table below gives the amplifier rows. The pulse rows come from 10 ns
-charge pulses through a 50 ohm source and 10 fF into in, with 100 fF and
-100 pA on in. The noise is an estimate from .noise, integrated from 1 kHz
-to 1 GHz, because the transient has no device noise.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 14 12 12 12 12 14
-
-   * - Row
-     - Limit
-     - tt schematic
-     - tt extracted
-     - ss extracted
-     - ff extracted
-     - Unit
-   * - gain
-     - 16 to 26
-     - \-
-     - 19.97
-     - \-
-     - \-
-     - mV/ke
-   * - peaking
-     - at most 200
-     - \-
-     - 58.3
-     - \-
-     - \-
-     - ns
-   * - return
-     - at most 1.5
-     - \-
-     - 1.442
-     - \-
-     - \-
-     - us
-   * - linearity
-     - at most 5
-     - \-
-     - 0.72
-     - \-
-     - \-
-     - %
-   * - feedback_time_constant
-     - 100 to 300
-     - \-
-     - 134.6 to 161.3
-     - \-
-     - \-
-     - ns
-   * - noise
-     - at most 200
-     - \-
-     - \-
-     - \-
-     - \-
-     - e rms
-   * - noise_typical (stretch)
-     - at most 130
-     - \-
-     - \-
-     - \-
-     - \-
-     - e rms
-   * - stability
-     - at least 60
-     - \-
-     - \-
-     - \-
-     - \-
-     - deg
+5.6 Pulse response
+------------------
 
 The response to each charge from 1,000 to 10,000 electrons is shown
 below, each trace from the start of its pulse and less the baseline just
@@ -275,204 +211,274 @@ before it.
 .. figure:: pulse_family.png
    :width: 100%
 
-   Pulse response of csa_out (pulse bench, tt_1v80_27C, amplifier and
+   Pulse response of csa_out (pulse bench, ``signoff sim
+   signoff/pixel.toml pulse channel --corner tt_1v80_27C``, amplifier and
    discriminator extracted).
 
-The peaks lie on a line of 19.40 mV per 1,000 electrons. The largest
-deviation, 0.72 % at 1,000 electrons, is the linearity figure of the
-table.
+The peaks lie on a line of 19.40 mV per 1,000 electrons in the same run.
+The largest deviation, 0.72 % at 1,000 electrons, is the linearity figure
+of the table.
 
 .. figure:: peak_linearity.png
    :width: 100%
 
    Peak amplitude against charge and its deviation from the least-squares
-   line (pulse bench, tt_1v80_27C, amplifier and discriminator extracted).
+   line (the same run).
 
-5.2 Whole channel
------------------
+5.7 Drawn cells and operating points
+------------------------------------
 
-The table below gives the rows of the whole channel, with the search
-logic running in the simulation through d_cosim.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 14 12 12 12 12 14
-
-   * - Row
-     - Limit
-     - tt schematic
-     - tt extracted
-     - ss extracted
-     - ff extracted
-     - Unit
-   * - count_typical
-     - exactly 1
-     - \-
-     - 1
-     - \-
-     - \-
-     - counts
-   * - count
-     - exactly 1
-     - \-
-     - 1
-     - \-
-     - \-
-     - counts
-   * - idle
-     - 0
-     - \-
-     - 0
-     - \-
-     - \-
-     - counts
-   * - calibration_time
-     - at most 40
-     - \-
-     - 36
-     - \-
-     - \-
-     - cycles
-   * - startup
-     - at most 4
-     - \-
-     - 3.24
-     - \-
-     - \-
-     - us
-   * - reference_startup
-     - at most 4
-     - \-
-     - \-
-     - \-
-     - \-
-     - us
-   * - power
-     - at most 40
-     - \-
-     - 24.1
-     - \-
-     - \-
-     - uW
-
-5.3 Calibration over mismatch
------------------------------
-
-The table below gives the calibration rows, each over ten fixed-seed
-mismatch samples at every corner.
+Each drawn cell has a configuration of its own with one row on a bench of
+that cell alone, and the operating points are judged on the schematics.
+The table below gives these rows from the CI runs of signoff/csa.toml,
+signoff/disc.toml and signoff/operating.toml.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 14 12 12 12 12 14
+   :widths: 22 20 14 11 11 11 11
 
-   * - Row
+   * - Configuration
+     - Row
      - Limit
-     - tt schematic
-     - tt extracted
-     - ss extracted
-     - ff extracted
+     - tt_1v80_27C
+     - ss_1v71_m20C
+     - ff_1v89_70C
      - Unit
-   * - offset
-     - -80 to 80
-     - \-
-     - \-
-     - \-
-     - \-
-     - e
-   * - offset_stretch (stretch)
-     - -40 to 40
-     - \-
-     - \-
-     - \-
-     - \-
-     - e
-   * - offset_untrimmed
-     - reported
-     - \-
-     - \-
-     - \-
-     - \-
-     - e
-   * - trim_range
-     - 1 to 30
-     - \-
-     - \-
-     - \-
-     - \-
-     - code
-
-5.4 Model and logic
--------------------
-
-The table below gives the rows of the model and of the search logic.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 14 12 12 12 12 14
-
-   * - Row
-     - Limit
-     - tt schematic
-     - tt extracted
-     - ss extracted
-     - ff extracted
-     - Unit
-   * - model_gain
-     - -5 to 5
-     - \-
-     - \-
-     - \-
-     - \-
-     - %
-   * - logic_bench
-     - 0
-     - \-
-     - \-
-     - \-
-     - \-
-     - cases
-   * - logic_reset
-     - 0
-     - \-
-     - \-
-     - \-
-     - \-
-     - outputs
-   * - logic_routing
-     - 0
-     - \-
-     - \-
-     - \-
-     - \-
-     - violations
-   * - logic_setup
-     - at least 0
-     - \-
-     - \-
-     - \-
-     - \-
+   * - csa (extracted)
+     - gain, csa bench alone
+     - 16 to 26
+     - 18.96
+     - 16.80
+     - 20.77
+     - mV/ke
+   * - disc (extracted)
+     - recovery to 0.25 LSB
+     - at most 350
+     - 481
+     - 553
+     - 384
      - ns
-   * - logic_hold
-     - at least 0
+   * - operating (schematic)
+     - cascode_margin, M3 and M4 at the peak
+     - at least 0.2
+     - 0.255
+     - 0.277
+     - 0.225
+     - V
+   * - operating (schematic)
+     - cascode_bias_margin
+     - at least 0.1
+     - 0.471
+     - 0.345
+     - 0.603
+     - V
+   * - operating (schematic)
+     - noise_by_term (reported)
      - \-
+     - 131.8
+     - 121.9
+     - 140.6
+     - e rms
+   * - operating (schematic)
+     - supply_current (reported)
      - \-
-     - \-
-     - \-
-     - ns
+     - 13.51
+     - 12.55
+     - 14.76
+     - uA
+
+The recovery row of the drawn discriminator is missed and stands on the
+pending list (section 8). The supply current is above the budget of near
+11 uA, mostly in the bias, and the power row (at most 40 uW) is met with
+24.1 uW.
 
 6 Model
 =======
 
-The Python model of noise and threshold dispersion is described here once
-it is built.
+The model (doc/model.rst) takes its parameters from the block
+simulations of the bench ``model``, which runs at every corner on the
+drawn amplifier and discriminator. The figures and plots of this section
+are from the bench ``model`` in the CI run ``signoff run
+signoff/pixel.toml``, read by ``model/report.py`` beside the transistor
+figures of the same run. ``make model`` runs the same bench at the three
+CI corners outside the sign-off.
+
+6.1 Agreement with the transistors
+----------------------------------
+
+The table below sets the model beside the transistors wherever both give
+the same figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - tt model
+     - tt transistors
+     - ss model
+     - ss transistors
+     - ff model
+     - ff transistors
+   * - gain (mV/ke), model bench
+     - 20.59
+     - 19.97
+     - 17.17
+     - 16.46
+     - 24.62
+     - 23.93
+   * - return after 10,000 e (us), model bench
+     - 1.393
+     - 1.430
+     - 1.260
+     - 1.275
+     - 1.518
+     - 1.423
+   * - noise (e rms), noise bench
+     - 124.3
+     - 133.3
+     - 115.8
+     - 122.7
+     - 131.5
+     - 142.8
+   * - untrimmed offset sigma (e), calibration bench
+     - 202
+     - 196
+     - 240
+     - 228
+     - 169
+     - 169
+   * - worst residual offset (e), noiseless, calibration bench
+     - 37.6
+     - 57.3
+     - 40.3
+     - 63.9
+     - 33.3
+     - 42.8
+   * - sigma of ln tau_f, pulse_mismatch bench
+     - 0.155
+     - 0.109
+     - 0.182
+     - 0.147
+     - 0.137
+     - 0.097
+
+The gain differs by 3.1, 4.3 and 2.9 % (the row model_gain, met at every
+corner). The model's noise is 5 to 8 % below the noise bench's, of which
+about 3 % is the model's higher gain. The untrimmed offset agrees within
+6 %, which supports the Pelgrom terms of section 2.3 of the model's
+description. The transistors' residual offsets lean positive by about
+20 e at every corner, which the model does not show, and that lean is not
+yet explained. The model's spread of tau_f is 1.3 to 1.4 times that of
+the ten samples, whose own sigma has a statistical uncertainty of about
+a quarter; among the sources, the input device against the input replica
+(0.092 at tt) and Mf against its replicas (0.078) lead.
+
+6.2 Noise against the sensor
+----------------------------
+
+The model carries the noise to other detector capacitances and
+leakages. The points are the transistors' .noise at the same sensors, in
+the model bench's own decks, converted to electrons with the model's gain.
+
+.. figure:: model_noise.png
+   :width: 100%
+
+   Noise at csa_out against detector capacitance at 100 pA and against
+   leakage at 100 fF (model lines, transistor points).
+
+In the model bench's own decks the model meets the transistor points
+within 1.6 % at every corner from 50 to 300 fF and without leakage. At
+1 nA it lies 6.0, 3.5 and 9.3 % above them at tt, ss and ff, because Mf
+then runs near its saturation current, where the weak-inversion shot
+noise of the model is cruder. With 100 pA the noise reaches the limit of
+200 e at 228, 265 and 202 fF at tt, ss and ff (model), so the channel
+holds its noise row up to about twice its design capacitance. 1 nA of
+leakage raises the noise at 100 fF from 124 to 159 e at tt_1v80_27C.
+
+6.3 Threshold dispersion
+------------------------
+
+The model draws 1,000 pixels (seed 1) at each corner and runs the search
+on each, with one noise sample for each decision.
+
+.. figure:: model_dispersion.png
+   :width: 100%
+
+   Threshold offset before and after the trim over 1,000 pixels, with the
+   limit of 80 electrons.
+
+The table below gives the array at each corner. The decision noise is
+csa_out's noise as the discriminator's first stage passes it, which the
+noiseless transient of the calibration bench does not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (model, 1,000 pixels)
+     - tt_1v80_27C
+     - ss_1v71_m20C
+     - ff_1v89_70C
+   * - untrimmed offset sigma (e)
+     - 202
+     - 240
+     - 169
+   * - decision noise (e rms)
+     - 77
+     - 70
+     - 80
+   * - residual rms after the trim (e)
+     - 62.5
+     - 59.6
+     - 62.5
+   * - pixels within 80 e (%)
+     - 79.6
+     - 82.5
+     - 81.7
+   * - pixels within 40 e (%)
+     - 47.3
+     - 48.8
+     - 48.2
+   * - worst residual without noise (e)
+     - 37.6
+     - 40.3
+     - 33.3
+   * - trim codes used
+     - 6 to 23
+     - 4 to 25
+     - 6 to 23
+   * - tau_f within 100 to 300 ns (%)
+     - 99.8
+     - 98.4
+     - 100.0
+   * - return within 1.5 us (%)
+     - 65.1
+     - 80.3
+     - 44.4
+   * - double counts per hit
+     - 1.5e-11
+     - 1.5e-13
+     - 4.2e-12
+
+Without noise the trim holds every pixel within 41 e, as the calibration
+bench does on its ten samples. With the amplifier's noise at each
+decision, one pixel in five ends beyond 80 e, because each of the five
+decisions reads comp once. The offset row of the specification is judged
+on the noiseless transient and is met there. A search that averages
+several reads of comp for its last decisions would bring the noisy array
+inside the limit, and is not built. The double-count rate is far below
+the 1 in 10,000 of the plan, because the first stage's pole at 1.6 to
+2.2 MHz leaves the noise's slope far below that of the falling edge
+(0 of 200 hits in the seeded-noise run of doc/double_count.rst).
 
 7 Layout
 ========
 
-The amplifier and the discriminator are drawn on the kit's layers, the
+The amplifier and the discriminator are drawn by layout/core.py, the
 amplifier on the left of the picture below and the discriminator on the
-right. Their sizes and areas are given in the table below, from section 6
-(Layout) of the project's README.
+right. The table below gives their sizes and areas, from the CI runs of
+signoff/csa.toml and signoff/disc.toml.
 
 .. list-table::
    :header-rows: 1
@@ -494,5 +500,50 @@ right. Their sizes and areas are given in the table below, from section 6
 8 Pending
 =========
 
-The rows that are missed and the parts that are not built yet are listed
-in signoff/pending, which every sign-off run prints.
+The items below are not met, and stand on the list signoff/pending that
+every sign-off run prints. The channel is not signed off while the list
+holds anything.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Figure and reason
+   * - disc:spec:recovery
+     - The extracted discriminator recovers to 0.25 LSB in 481, 553 and
+       384 ns at tt, ss and ff, against the 350 ns that the search allows.
+       Its first stage sets the time, and three attempts are recorded
+       (design failure notes 24 and 26).
+   * - pixel:spec:feedback_time_constant_mismatch
+     - tau_f leaves 100 to 300 ns in 4, 3 and 10 of 40 values at tt, ss
+       and ff over the mismatch samples, shortest 85.2, 94.5 and 67.2 ns.
+       Eight attempts are recorded (notes 13 to 17 and 27 to 29).
+   * - pixel:spec:return_mismatch
+     - The return exceeds 1.5 us in 3, 1 and 3 of 10 samples, longest
+       1.76, 1.70 and 1.78 us. It follows tau_f.
+   * - pixel:spec:gain_mismatch
+     - The gain falls below 16 mV/ke in 7 of 10 samples at ss, lowest
+       15.55 mV/ke. It moves with tau_f through Mf's loss during the rise.
+   * - pixel:spec:linearity_mismatch
+     - The linearity exceeds 5 % in 5 of 10 samples at ff, worst 8.69 %.
+       The fastest pixels lose most of the 1,000-electron pulse.
+   * - crossing_runs
+     - At ff 1.89 V -20 C the channel baseline settles 5.65 us and the
+       replica reference 6.94 us after the supply ramp, and at ss 1.71 V
+       70 C the bias lines 4.06 us, against 4 us. The calibration bench
+       over mismatch has not been run at the crossings.
+   * - crossing_margins
+     - M3 keeps 0.048 V of saturation margin at the 10,000-electron peak at
+       ff 1.71 V 70 C, against 0.2 V (note 22). Three generators of vcasp
+       set from vss were tried and not taken (note 32): the best met every
+       crossing on the nominal schematic, fell to 0.180 V over ten
+       mismatch samples, and took the reference start-up at tt to 3.94 us
+       against 4 us.
+   * - crossings:spec:return_low_cap
+     - With low capacitors the return is 2.02, 1.68 and 1.51 us at the
+       crossings ff 1.89 V -20 C, ss 1.71 V -20 C and ff 1.71 V 70 C
+       (notes 14, 27, 28 and 31).
+
+Two stretch rows are missed and gate nothing: noise_typical (133.3 e rms
+against 130) and offset_stretch (63.9 e against 40).

@@ -55,8 +55,8 @@ From the AC run, the node equation at IN,
 1 = s Ct v(in) + (g_f + s C_f)(v(in) - v(out)), is linear in Ct, g_f and
 C_f and is solved by least squares up to 100 MHz. The open loop is
 A(s) = A0 / (1 + s A0 / 2 pi GBW), with A0 from the lowest frequency and
-GBW from |A| f over 1 to 20 MHz. vgf follows csa_out by a ratio k above a
-corner, taken where |v(vgf)/v(out)| falls to k/sqrt(2). The mismatch
+GBW from the magnitude of A times f over 1 to 20 MHz. vgf follows csa_out by a ratio k above a
+corner, taken where the magnitude of v(vgf)/v(out) falls to k/sqrt(2). The mismatch
 slopes are read from the kit's global model file that the header
 includes, and every sigma is slope / sqrt(W L) for the device sizes found
 in the netlist. The kit's size factors on the threshold of nfet_01v8

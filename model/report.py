@@ -175,7 +175,7 @@ def summary(corner, result, transistors):
     return lines
 
 
-def plots(results, folder):
+def plots(results, folder, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -196,7 +196,7 @@ def plots(results, folder):
     left.set_ylabel("noise (e rms)")
     left.legend(fontsize=7)
     figure.suptitle("Noise at csa_out, 1 kHz to 1 GHz: model lines, transistor points "
-                    "(make model, csa and disc extracted)", fontsize=8)
+                    f"(model bench run {run}, csa and disc extracted)", fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "model_noise.png")
     plt.close(figure)
@@ -211,8 +211,8 @@ def plots(results, folder):
         axis.set_xlabel("threshold offset (e)")
     axes[0][0].set_ylabel(f"pixels of {PIXELS}")
     axes[0][0].legend(fontsize=7)
-    figure.suptitle("Threshold dispersion over the array, model (make model, csa and disc extracted)",
-                    fontsize=8)
+    figure.suptitle("Threshold dispersion over the array, model "
+                    f"(model bench run {run}, csa and disc extracted)", fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "model_dispersion.png")
     plt.close(figure)
@@ -237,7 +237,7 @@ def main(argv=None):
         print("\n".join(summary(corner, result, transistors)))
         print("\n".join(sensor_lines(pixel, *results[corner][2:])))
     if arguments.plots:
-        plots(results, Path(arguments.plots))
+        plots(results, Path(arguments.plots), arguments.run)
 
 
 if __name__ == "__main__":

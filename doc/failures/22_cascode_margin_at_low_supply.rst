@@ -19,4 +19,7 @@ Cause
 
 Fix
   None yet. A generator set from vss, which follows M3's lvt threshold
-  with its body effect, is needed. Both crossings stay listed as pending.
+  with its body effect, is needed. Three such generators were tried and
+  none holds 0.2 V over mismatch samples; the design failure note on the
+  PMOS cascode bias set from vss gives the figures. Both crossings stay
+  listed as pending.

@@ -50,8 +50,12 @@ revision. The amplifier and the discriminator are simulated from their
 extracted layouts (section 6), the replica bias, the trim DAC and the kit
 cells from their netlists. Calibration figures are the range over the ten
 fixed-seed mismatch samples. The schematic column at tt_1v80_27C is from
-`signoff sim signoff/pixel.toml pulse noise loop channel --schematic
---corner tt_1v80_27C` on the same netlists.
+`signoff sim signoff/pixel.toml pulse noise loop channel startup model
+--schematic --corner tt_1v80_27C` on the same netlists. model_gain compares
+the model's conversion gain with the transistors' at the same corner. The
+search logic's benches simulate no analog corner and run once: the
+testbench in Icarus, and the flow at its own slow and fast corners, whose
+worse slack is given.
 
 | Row | Bench | Limit | tt schematic | tt extracted | ss extracted | ff extracted | Unit |
 |---|---|---|---|---|---|---|---|
@@ -68,11 +72,17 @@ fixed-seed mismatch samples. The schematic column at tt_1v80_27C is from
 | idle | channel | 0 | 0 | 0 | 0 | 0 | counts |
 | calibration_time | channel | at most 40 | 36 | 36 | 36 | 36 | cycles |
 | startup | channel | at most 4 | 2.18 | 3.24 | 2.66 | 3.30 | us |
-| reference_startup | startup | at most 4 | - | 3.89 | 3.74 | 3.19 | us |
+| reference_startup | startup | at most 4 | 3.84 | 3.89 | 3.74 | 3.19 | us |
 | power | channel | at most 40 | 24.1 | 24.1 | - | - | uW |
 | offset | calibration | -80 to 80 | - | -10.6 to 57.3 | -47.4 to 63.9 | -12.4 to 42.8 | e |
 | offset_untrimmed | calibration | reported | - | -309 to 356 | -450 to 317 | -161 to 414 | e |
 | trim_range | calibration | 1 to 30 | - | 11 to 21 | 10 to 20 | 13 to 22 | code |
+| model_gain | model | -5 to 5 | 3.15 | 3.09 | 4.31 | 2.87 | % |
+| logic_bench | sar_bench | 0 | - | 0 | - | - | failed cases |
+| logic_reset | sar_bench | 0 | - | 0 | - | - | unknown outputs |
+| logic_routing | sar_flow | 0 | - | 0 | - | - | violations |
+| logic_setup | sar_flow | at least 0 | - | 29.78 | - | - | ns |
+| logic_hold | sar_flow | at least 0 | - | 0.278 | - | - | ns |
 
 Every locked row that is built is met at every corner. The stretch rows
 gate nothing: the noise at typical is 133 e rms against 130, and the
@@ -92,15 +102,18 @@ the row.
 |---|---|---|---|---|---|---|
 | feedback_time_constant_mismatch | pulse_mismatch | 100 to 300 | 85.2, 7 of 10 | 94.5, 9 of 10 | 67.2, 2 of 10 | ns |
 | return_mismatch | pulse_mismatch | at most 1.5 | 1.76, 7 of 10 | 1.70, 9 of 10 | 1.78, 7 of 10 | us |
-| gain_mismatch | pulse_mismatch | 16 to 26 | 17.96, 10 of 10 | 15.56, 3 of 10 | 23.09, 10 of 10 | mV/ke |
+| gain_mismatch | pulse_mismatch | 16 to 26 | 17.96, 10 of 10 | 15.55, 3 of 10 | 23.09, 10 of 10 | mV/ke |
 | linearity_mismatch | pulse_mismatch | at most 5 | 4.86, 10 of 10 | 3.11, 10 of 10 | 8.69, 5 of 10 | % |
+| first_decision | calibration | -0.12 to 0.12 | 0.114, 10 of 10 | 0.053, 10 of 10 | 0.104, 10 of 10 | mV |
 
-These rows are missed and stand on the pending list with their figures.
+The four pulse rows are missed and stand on the pending list with their
+figures; first_decision, the baseline at the search's first decision, is
+met in every sample.
 Mf's threshold mismatch still spreads tau_f by a sigma of 0.17 to 0.23 in
 ln tau_f, about three times what the return window allows, and the
 attempts are recorded in doc/failures/.
 
-Rows that are missed, and parts that are not built yet, are listed in
+Rows that are missed, at the CI corners and at the crossings, are listed in
 signoff/pending, which CI prints.
 
 ## 3 Use
