@@ -141,7 +141,12 @@ The channel counts exactly one hit with no idle count and calibrates in
 At ff, 1.89 V, -20 C the replica reference starts slowly (6.94 us to
 settle within 2 % after the 10 ns supply ramp), and the channel's
 baseline settles only 5.65 us after the supply. At ss, 1.71 V, 70 C the
-PMOS cascode bias settles in 4.06 us.
+PMOS cascode bias settles in 4.06 us. The reference's slow start at
+ff, 1.89 V, -20 C is numerical. With ngspice's tolerance tightened
+(reltol 1e-4, trtol 1) it settles in 3.77 us, while vgf takes 4.22 us and
+the baseline still 5.65 us, and the low-capacitor returns come to 1.94,
+1.67 and 1.46 us. The design failure note on the transient tolerance of
+the clocked reference gives these runs.
 
 3 Saturation margins
 ====================
@@ -161,6 +166,7 @@ the pending list.
 - Return after 10,000 electrons with low capacitors: 2.02, 1.68 and
   1.51 us (signoff/crossings.toml, row return_low_cap).
 - Discriminator recovery, 382 to 549 ns against 350 ns.
-- Start-up at ff, 1.89 V, -20 C (channel 5.65 us, reference 6.94 us) and
-  of the bias lines at ss, 1.71 V, 70 C (4.06 us).
+- Start-up at ff, 1.89 V, -20 C (channel 5.65 us, vgf 4.22 us with the
+  tolerance tightened) and of the bias lines at ss, 1.71 V, 70 C
+  (4.06 us).
 - M3's margin at ff, 1.71 V, 70 C (0.048 V against 0.2 V).

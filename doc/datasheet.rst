@@ -197,7 +197,11 @@ figures, or the ten fixed-seed mismatch samples), and a cell marked "-"
 has no run behind it. Each limit is the specification's, except those of
 first_decision and of the pulse rows over mismatch, which are the
 project's own. The noise is an estimate from .noise, integrated from
-1 kHz to 1 GHz, because the transient has no device noise.
+1 kHz to 1 GHz, because the transient has no device noise. The
+transient benches run ngspice at its default tolerance, which
+understates the reference current of the switched capacitor by 5.6 % at
+tt and so lengthens tau_f and the return by about 7 % there (item
+bench_tolerance of section 8).
 
 .. include:: results.rst
 
@@ -528,11 +532,21 @@ holds anything.
    * - pixel:spec:linearity_mismatch
      - The linearity exceeds 5 % in 5 of 10 samples at ff, worst 8.69 %.
        The fastest pixels lose most of the 1,000-electron pulse.
+   * - bench_tolerance
+     - The transient benches run ngspice at its default tolerance with a
+       2 ns largest step, which understates the switched-capacitor
+       reference current by 5.6 % at tt, 1.0 % at ss and 0.2 % at ff.
+       With the tolerance tightened the return at tt is 1.348 us against
+       1.442 us, and tau_f 126.1 to 150.2 ns against 134.6 to 161.3 ns.
+       The tighter setting makes each transient 1.6 to 3.2 times slower
+       (note 34).
    * - crossing_runs
-     - At ff 1.89 V -20 C the channel baseline settles 5.65 us and the
-       replica reference 6.94 us after the supply ramp, and at ss 1.71 V
-       70 C the bias lines 4.06 us, against 4 us. The calibration bench
-       over mismatch has not been run at the crossings.
+     - At ff 1.89 V -20 C the channel baseline settles 5.65 us and vgf
+       4.22 us after the supply ramp, against 4 us, with the tolerance
+       tightened. The replica reference's 6.94 us at the default tolerance
+       is numerical and falls to 3.77 us (note 34). At ss 1.71 V 70 C the
+       bias lines settle in 4.06 us. The calibration bench over mismatch
+       has not been run at the crossings.
    * - crossing_margins
      - M3 keeps 0.048 V of saturation margin at the 10,000-electron peak at
        ff 1.71 V 70 C, against 0.2 V (note 22). Three generators of vcasp
@@ -543,7 +557,8 @@ holds anything.
    * - crossings:spec:return_low_cap
      - With low capacitors the return is 2.02, 1.68 and 1.51 us at the
        crossings ff 1.89 V -20 C, ss 1.71 V -20 C and ff 1.71 V 70 C
-       (notes 14, 27, 28 and 31).
+       (notes 14, 27, 28 and 31), and 1.94, 1.67 and 1.46 us with the
+       tolerance tightened (note 34).
 
 Two stretch rows are missed and gate nothing: noise_typical (133.3 e rms
 against 130) and offset_stretch (63.9 e against 40).

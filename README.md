@@ -113,6 +113,13 @@ Mf's threshold mismatch still spreads tau_f by a sigma of 0.17 to 0.23 in
 ln tau_f, about three times what the return window allows, and the
 attempts are recorded in doc/failures/.
 
+The transient benches run ngspice at its default tolerance, which
+understates the switched-capacitor reference current by 5.6 % at
+tt_1v80_27C. With the tolerance tightened the return at typical is
+1.348 us and tau_f 126 to 150 ns (design failure note on the transient
+tolerance of the clocked reference), and the item stands on
+the pending list as bench_tolerance.
+
 Rows that are missed, at the CI corners and at the crossings, are listed in
 signoff/pending, which CI prints.
 
