@@ -80,6 +80,12 @@ Cause
   ff_1v89_m20C, ss_1v71_m20C_low and ff_1v71_70C, against 2.02, 1.68 and
   1.51 us at the default setting, with tau_f from 127.0 to 169.1 ns.
 
+  At that crossing the core starts only near 1.2 us, once vbd has come
+  down from vdd and turned on the start-up load Sl, and its current then
+  takes about 2.5 us to grow. With the tolerance tightened, an injector Si
+  of W 1 instead of W 0.42 moved the reference to 3.87 us and vgf to
+  4.32 us (from 3.76 and 4.23 us), so the injector does not set the time.
+
 Fix
   None yet in the CI benches. The tight setting makes each transient 1.6
   to 3.2 times slower on the start-up deck (24 s at the default, 38 s with
