@@ -4,12 +4,17 @@
 
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
 DECKS = ROOT / "model" / "decks"
 NGSPICE_MINUTES = 20
 
@@ -177,16 +182,10 @@ def read_printed(path):
 
 def read_columns(path, count):
     """A wrdata table with its header line, as columns."""
-    path = Path(path)
-    if not path.exists():
-        raise BlockError(f"{path.name} missing")
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise BlockError(f"{path.name} unreadable: {error}")
-    if data.shape[1] != count or data.shape[0] < 2:
-        raise BlockError(f"{path.name} has shape {data.shape}, {count} columns expected")
-    return data.T
+        return measure.read_table(str(path), count)
+    except measure.MeasureError as error:
+        raise BlockError(str(error))
 
 
 def read_complex(path, count):

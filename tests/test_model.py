@@ -79,6 +79,21 @@ def test_noise_devices_missing_fails(tmp_path):
         blocks.read_noise_devices(tmp_path / "garbled.txt")
 
 
+def test_complex_table():
+    frequency, (stage,) = blocks.read_complex(CASES / "model_complex.data", 1)
+    assert frequency.tolist() == [1e3, 1e4]
+    assert stage.tolist() == [1 + 2j, 3 - 4j]
+
+
+def test_complex_table_missing_garbled_or_short_fails(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.read_complex(tmp_path / "none.data", 1)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_complex(CASES / "model_complex_garbled.data", 1)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_complex(CASES / "model_complex.data", 2)
+
+
 def test_trips_in_order():
     trips = blocks.read_trips(CASES / "model_trips.txt")
     assert len(trips) == 33
