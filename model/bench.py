@@ -48,7 +48,7 @@ def injection_capacitance():
     for line in (blocks.ROOT / "benches" / "pulse_fixture.spice").read_text().splitlines():
         words = line.split()
         if len(words) >= 3 and words[0] == ".param" and words[1] == "cinj":
-            return float(words[-1].lower().replace("f", "e-15"))
+            return blocks.spice_number(words[-1])
     raise blocks.BlockError("pulse fixture has no cinj")
 
 
@@ -93,7 +93,6 @@ def run_blocks(folder, header, netlist, temperature):
                            + probes(bias, [role[name][0] for name in MIRRORS]))
     blocks.run(small)
     operating = blocks.read_printed(folder / "op.txt")
-    values = blocks.read_printed(folder / "probes.txt")
 
     frequency, (v_in, v_out, v_gate) = blocks.read_complex(folder / "transfer.data", 3)
     fit = blocks.fit_amplifier(frequency, v_in, v_out, v_gate)

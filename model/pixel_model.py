@@ -13,6 +13,7 @@ BOLTZMANN = 1.380649e-23
 PULSE_WIDTH = 10e-9
 BAND = (1e3, 1e9)
 RETURN_BAND = 5e-3
+FREQUENCIES = np.logspace(3, 9, 1201)
 
 
 # ----------------------------------------------------------------------------
@@ -242,9 +243,8 @@ def output_spectra(amp, terms, frequency, c_det, leakage):
     return spectra
 
 
-def noise_electrons(amp, terms, c_det, leakage, frequency=None):
+def noise_electrons(amp, terms, c_det, leakage, frequency=FREQUENCIES):
     """Equivalent noise charge of each term and in total, in electrons rms."""
-    frequency = np.logspace(3, 9, 1201) if frequency is None else frequency
     spectra = output_spectra(amp, terms, frequency, c_det, leakage)
     gain = gain_mv_per_ke(amp, c_det=c_det) * 1e-6
     result = {name: np.sqrt(integrate(frequency, density)) / gain for name, density in spectra.items()}
@@ -252,18 +252,20 @@ def noise_electrons(amp, terms, c_det, leakage, frequency=None):
     return result
 
 
-def noise_volts(amp, terms, c_det, leakage, frequency=None):
-    frequency = np.logspace(3, 9, 1201) if frequency is None else frequency
+def noise_volts(amp, terms, c_det, leakage, frequency=FREQUENCIES):
     spectra = output_spectra(amp, terms, frequency, c_det, leakage)
     return float(np.sqrt(integrate(frequency, sum(spectra.values()))))
 
 
-def decision_noise_volts(amp, terms, bandwidth, frequency=None):
-    """Noise at csa_out as the discriminator's first stage passes it to a decision."""
-    frequency = np.logspace(3, 9, 1201) if frequency is None else frequency
+def decision_spectrum(amp, terms, bandwidth, frequency):
+    """csa_out's noise density as the discriminator's first stage passes it (V^2/Hz)."""
     spectra = output_spectra(amp, terms, frequency, amp.c_det, amp.leakage)
-    limited = sum(spectra.values()) / (1 + (frequency / bandwidth) ** 2)
-    return float(np.sqrt(integrate(frequency, limited)))
+    return sum(spectra.values()) / (1 + (frequency / bandwidth) ** 2)
+
+
+def decision_noise_volts(amp, terms, bandwidth, frequency=FREQUENCIES):
+    """Noise at csa_out as the discriminator's first stage passes it to a decision."""
+    return float(np.sqrt(integrate(frequency, decision_spectrum(amp, terms, bandwidth, frequency))))
 
 
 # ----------------------------------------------------------------------------
@@ -276,11 +278,9 @@ def crossings_per_hit(slope, sigma_slope):
     return float((sigma_slope * norm.pdf(ratio) - slope * norm.sf(ratio)) / slope)
 
 
-def double_count_rate(amp, terms, bandwidth, electrons=2800, step=28e-3, frequency=None):
+def double_count_rate(amp, terms, bandwidth, electrons=2800, step=28e-3, frequency=FREQUENCIES):
     """Second rising edges of hit per hit, with the noise band-limited by the first stage."""
-    frequency = np.logspace(3, 9, 1201) if frequency is None else frequency
-    spectra = output_spectra(amp, terms, frequency, amp.c_det, amp.leakage)
-    limited = sum(spectra.values()) / (1 + (frequency / bandwidth) ** 2)
+    limited = decision_spectrum(amp, terms, bandwidth, frequency)
     sigma_slope = np.sqrt(integrate(frequency, (2 * np.pi * frequency) ** 2 * limited))
     slope = falling_slope(amp, electrons, step)
     return crossings_per_hit(slope, sigma_slope), slope, sigma_slope

@@ -72,14 +72,14 @@ def predictions(pixel):
     noise = model.noise_electrons(amp, pixel.noise, amp.c_det, amp.leakage)
     noise_v = model.decision_noise_volts(amp, pixel.noise, pixel.discriminator.bandwidth)
     before, after, codes, sigma = model.dispersion(pixel, noise_v, PIXELS, SEED)
-    quiet_before, quiet_after, _, _ = model.dispersion(pixel, 0.0, PIXELS, SEED)
+    _, quiet_after, _, _ = model.dispersion(pixel, 0.0, PIXELS, SEED)
     per_e = gain * 1e-6
     tau, back = model.feedback_spread(amp, pixel.mismatch.ln_feedback, PIXELS, SEED)
     rate, slope, sigma_slope = model.double_count_rate(amp, pixel.noise, pixel.discriminator.bandwidth)
     return {
         "gain_mv_per_ke": gain,
         "noise_e": noise["total"],
-        "decision_noise_e": noise_v / (gain * 1e-6),
+        "decision_noise_e": noise_v / per_e,
         "noise_terms_e": {name: value for name, value in noise.items() if name != "total"},
         "offset_sigma_before_e": sigma / per_e,
         "offset_before_e": before / per_e,
@@ -151,16 +151,18 @@ def summary(corner, result, transistors):
     if transistors is None:
         lines.append("  transistors: no pixel run to compare with")
         return lines
-    for label, row, predicted in (
-            ("noise_e", "noise", result["noise_e"]),
-            ("offset_untrimmed_e sigma", "offset_untrimmed", result["offset_sigma_before_e"]),
-            ("offset_e worst", "offset", np.abs(result["offset_after_noiseless_e"]).max())):
+    first = lambda values: values[0]
+    sigma = lambda values: np.std(values, ddof=1) if len(values) > 1 else values[0]
+    worst = lambda values: np.max(np.abs(values))
+    for label, row, statistic, predicted in (
+            ("noise_e", "noise", first, result["noise_e"]),
+            ("offset_untrimmed_e sigma", "offset_untrimmed", sigma, result["offset_sigma_before_e"]),
+            ("offset_e worst", "offset", worst, np.abs(result["offset_after_noiseless_e"]).max())):
         values = transistors.get((row, corner))
         if not values:
             lines.append(f"  transistors: no {row} figure at this corner")
             continue
-        measured = np.std(values, ddof=1) if "sigma" in label and len(values) > 1 else (
-            np.max(np.abs(values)) if "worst" in label else values[0])
+        measured = statistic(values)
         lines.append(f"  transistors {label:24s} = {measured:.1f} (model {predicted:.1f}, "
                      f"{len(values)} values)")
     spread = ln_sigma(transistors["samples"].get(("feedback_time_constant_mismatch", corner), {}))
