@@ -87,7 +87,7 @@ Viq      in         q_meter  0
 * Channel
 * ----------------------------------------------------------------------------
 
-Xpixel   in csa_out vth ibias clk code4 code3 code2 code1 code0 half rst hit vdd vss pixel
+Xpixel   in csa_out vth ibias clk code4 code3 code2 code1 code0 half rst done hit vdd vss pixel
 
 * Counter load
 Xhit_load hit vss vss vdd vdd hit_load sky130_fd_sc_hd__buf_1

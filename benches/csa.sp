@@ -26,6 +26,8 @@ Vdd    vdd     0       PWL(0 0 1u {vdd})
 * Reset, released after the biases have settled
 Vrst   rst_s   0       PWL(0 {vdd} 2u {vdd} 2.001u 0)
 Rrst   rst_s   rst     50
+Vdone  done_s  0       PWL(0 0 3u 0 3.001u {vdd})
+Rdone  done_s  done    50
 
 * Load source bias, one M4 unit at 1 uA for 6 uA in the amplifier
 Ibp    vbp     0       1u
@@ -81,7 +83,7 @@ Cinj   qs      in      {cinj}
 * ----------------------------------------------------------------------------
 
 * drain and out are joined here, as in the channel
-Xcsa   in out out rst vgf vcasn vcasp vbp vdd 0 csa
+Xcsa   in out out rst done vgf vcasn vcasp vbp vdd 0 csa
 
 * Next stage: the discriminator's input pair at its tail current, and the
 * estimated link to it

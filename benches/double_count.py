@@ -125,7 +125,7 @@ Rcharge charge_src charge 50
 Cinj    charge inj 10f
 Vq      in inj 0
 
-Xcopy   in out out vth ibias clk rst vgf vdd 0 pixel_resistor
+Xcopy   in out out vth ibias clk rst vdd vgf vdd 0 pixel_resistor
 
 .control
 set num_threads=1
@@ -159,6 +159,8 @@ Xb1     0 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
 Xb0     0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
 Xbh     0 0 0 vdd vdd half  sky130_fd_sc_hd__buf_1
 Xbr     rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_1
+Vdone   done_src 0 PWL(0 0 6.65u 0 6.66u {{vdd}})
+Xbd     done_src 0 0 vdd vdd done sky130_fd_sc_hd__buf_1
 
 * Threshold from the global baseline reference
 Vref_supply vref_supply 0 {{vdd}}
@@ -175,7 +177,7 @@ Vsensor anode 0 -1
 Dleak   anode in leakage
 Ihit    in 0 {hits}
 
-Xpixel  in out vth ibias clk code4 code3 code2 code1 code0 half rst hit vdd 0 pixel
+Xpixel  in out vth ibias clk code4 code3 code2 code1 code0 half rst done hit vdd 0 pixel
 Xload   hit 0 0 vdd vdd hit_load sky130_fd_sc_hd__buf_1
 
 .control

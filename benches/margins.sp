@@ -41,6 +41,8 @@ Rhalf  low     half    1k
 
 Vrst   rst_s   0       PWL(0 {vdd} 3u {vdd} 3.001u 0)
 Rrst   rst_s   rst     50
+Vdone  done_s  0       PWL(0 0 4u 0 4.001u {vdd})
+Rdone  done_s  done    50
 
 Vvth   vth_s   0       0.68
 Rvth   vth_s   vth     2k
@@ -64,7 +66,7 @@ Vamm   in      qm      0
 * Pixel
 * ----------------------------------------------------------------------------
 
-Xpixel in out vth ibias clk code4 code3 code2 code1 code0 half rst hit vdd vss pixel
+Xpixel in out vth ibias clk code4 code3 code2 code1 code0 half rst done hit vdd vss pixel
 Xload  hit vss vss vdd vdd hit_buf sky130_fd_sc_hd__buf_1
 
 * ----------------------------------------------------------------------------

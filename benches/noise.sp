@@ -63,10 +63,10 @@ Vq      in_b inj 0
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-Xclocked in_a out_a vth_a ibias_a clk one zero zero zero zero zero rst hit_a vdd 0 pixel
+Xclocked in_a out_a vth_a ibias_a clk one zero zero zero zero zero rst one hit_a vdd 0 pixel
 Xload_a  hit_a 0 0 vdd vdd hitbuf_a sky130_fd_sc_hd__buf_1
 
-Xcopy_b  in_b out_b out_b vth_b ibias_b clk rst vgf_b vdd 0 pixel_resistor
+Xcopy_b  in_b out_b out_b vth_b ibias_b clk rst one vgf_b vdd 0 pixel_resistor
 
 
 * ----------------------------------------------------------------------------

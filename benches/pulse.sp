@@ -8,44 +8,29 @@ pulse response of the pixel amplifier
 * ----------------------------------------------------------------------------
 
 .include ../circuits/pixel.spice
+.include global_reference.spice
 .include pulse_fixture.spice
 
 * ----------------------------------------------------------------------------
-* Parameters
+* Charge pulses
 * ----------------------------------------------------------------------------
 
-* Cumulative charge of the staircase, in electrons
-.param sa1 = 1000
-.param sa2 = {sa1 + 2000}
-.param sa3 = {sa2 + 4000}
-.param sa4 = {sa3 + 6000}
-.param sa5 = {sa4 + 8000}
-.param sa6 = {sa5 + 10000}
-.param sa7 = {sa6 + 2800}
-.param sa8 = {sa7 + 300}
-.param sa9 = {sa8 + 30}
-.param sb1 = 300
-.param sb2 = {sb1 + 30}
-
-* ----------------------------------------------------------------------------
-* Charge staircase
-* ----------------------------------------------------------------------------
-
-* Charge staircase, one 10 ns ramp per pulse. Each train is switched off by
-* the parameter leak in the run that does not use it.
-Vqa    qa      0       PWL(0 0
-+ 4u    0               4.01u  {-sa1*dv*leak}
-+ 7u    {-sa1*dv*leak}  7.01u  {-sa2*dv*leak}
-+ 10u   {-sa2*dv*leak}  10.01u {-sa3*dv*leak}
-+ 13u   {-sa3*dv*leak}  13.01u {-sa4*dv*leak}
-+ 16u   {-sa4*dv*leak}  16.01u {-sa5*dv*leak}
-+ 19u   {-sa5*dv*leak}  19.01u {-sa6*dv*leak}
-+ 22u   {-sa6*dv*leak}  22.01u {-sa7*dv*leak}
-+ 25u   {-sa7*dv*leak}  25.01u {-sa8*dv*leak}
-+ 28u   {-sa8*dv*leak}  28.01u {-sa9*dv*leak})
-Vqb    qb      qa      PWL(0 0
-+ 4u    0                    4.01u  {-sb1*dv*(1-leak)}
-+ 7u    {-sb1*dv*(1-leak)}   7.01u  {-sb2*dv*(1-leak)})
+* One 10 ns pulse every 3 us, from 0.85 us after the feedback gate holds.
+* Each train is switched off by the parameter leak in the run that does not
+* use it.
+Iqa    qm      0       PWL(0 0
++ 7.5u    0  7.501u   {1000*ie*leak}         7.51u    {1000*ie*leak}         7.511u 0
++ 10.5u   0  10.501u  {2000*ie*leak}         10.51u   {2000*ie*leak}         10.511u 0
++ 13.5u   0  13.501u  {4000*ie*leak}         13.51u   {4000*ie*leak}         13.511u 0
++ 16.5u   0  16.501u  {6000*ie*leak}         16.51u   {6000*ie*leak}         16.511u 0
++ 19.5u   0  19.501u  {8000*ie*leak}         19.51u   {8000*ie*leak}         19.511u 0
++ 22.5u   0  22.501u  {10000*ie*leak}        22.51u   {10000*ie*leak}        22.511u 0
++ 25.5u   0  25.501u  {2800*ie*leak}         25.51u   {2800*ie*leak}         25.511u 0
++ 28.5u   0  28.501u  {300*ie*leak}          28.51u   {300*ie*leak}          28.511u 0
++ 31.5u   0  31.501u  {30*ie*leak}           31.51u   {30*ie*leak}           31.511u 0)
+Iqb    qm      0       PWL(0 0
++ 7.5u    0  7.501u   {300*ie*(1-leak)}      7.51u    {300*ie*(1-leak)}      7.511u 0
++ 10.5u   0  10.501u  {30*ie*(1-leak)}       10.51u   {30*ie*(1-leak)}       10.511u 0)
 
 * ----------------------------------------------------------------------------
 * Control
@@ -59,14 +44,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The record starts 0.3 us after the reset release, so that its edge on
-* in never reads as a charge pulse.
-tran 1n 31u 3.3u 2n
+* The record starts after the reset release and the gate's opening.
+tran 1n 34.5u 7u 2n
 wrdata pulse_leak.data v(out) i(vamm)
 
 alterparam leak=0
 reset
-tran 1n 10u 3.3u 2n
+tran 1n 13.5u 7u 2n
 wrdata pulse_noleak.data v(out) i(vamm)
 .endc
 

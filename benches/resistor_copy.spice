@@ -17,8 +17,8 @@
 * ----------------------------------------------------------------------------
 * Channel copy
 * ----------------------------------------------------------------------------
-.subckt pixel_resistor in drain out vth ibias clk rst vgf vdd vss
-Xcsa   in drain out rst vgf vcasn vcasp vbp vdd vss csa
+.subckt pixel_resistor in drain out vth ibias clk rst done vgf vdd vss
+Xcsa   in drain out rst done vgf vcasn vcasp vbp vdd vss csa
 Xbias  ibias clk vgf vbl vcasn vcasp vbp vbd vbt vdd vss sc repbias_core
 Xrsc   sc vss vss sky130_fd_pr__res_high_po w={rsc_w} l={rsc_l}
 Xdisc  out vth trim_p trim_n vbd hit vdd vss disc

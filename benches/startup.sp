@@ -28,6 +28,7 @@ Vclock   clk_source 0        PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 Rclock   clk_source clk      50
 Vrst     rst_source 0        PWL(0 {vdd} {ramp + 2u} {vdd} {ramp + 2.001u} 0)
 Rrst     rst_source rst      50
+Vdone    done       0        0
 
 * Trim code 16, half off
 Vhigh    high       0        {vdd}
@@ -54,7 +55,7 @@ Dleak    sensor_anode in     leakage
 * Channel
 * ----------------------------------------------------------------------------
 
-Xpixel   in out vth ibias clk code4 code3 code2 code1 code0 half rst hit vdd vss pixel
+Xpixel   in out vth ibias clk code4 code3 code2 code1 code0 half rst done hit vdd vss pixel
 Xload    hit vss vss vdd vdd hit_load sky130_fd_sc_hd__buf_1
 
 * Reference current copy

@@ -8,7 +8,7 @@
 * The cascode drain and the node of Cf, Mf and the reset are separate ports,
 * joined by the level above. The loop bench breaks the loop between them.
 
-.subckt csa in drain out rst vgf vcasn vcasp vbp vdd vss
+.subckt csa in drain out rst done vgf vcasn vcasp vbp vdd vss
 
 * Input branch
 * M1 is 8 um2 for offset and flicker noise, and sits in moderate inversion
@@ -37,11 +37,11 @@ XCfb  mid   in    sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
 
 * Feedback transistor
 * Mf runs in deep weak inversion, where its threshold mismatch enters
-* tau_f as exp(dVth/nUT). W 3.36 brings the sigma to 3.1 mV (0.08 in
-* ln tau_f) against 16 mV at W 0.42. L 0.5 keeps the device out of the
-* kit's long-channel bins, whose overlap capacitance at L 4 doubled the
-* small-signal gain.
-XMf   out   vgf   in    vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
+* tau_f as exp(dVth/nUT). Against the mean of its eight replicas it keeps
+* a sigma of ln I of 0.15 at W 3.36 (0.41 at W 0.42). L 0.5 keeps the
+* device out of the kit's long-channel bins, whose charge at L 1 and more
+* raised the small-signal gain and broke linearity.
+XMf   out   vgm   in    vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
 
 * Reset across Cf
 * The switch is split at the middle node of Cf, so the reset also clears
@@ -57,15 +57,26 @@ XMrm  mid   rst_n mid   vss  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.
 XMin  rst_n rst   vss   vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
 XMip  rst_n rst   vdd   vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26
 
-* Feedback gate decoupling and coupling
-* The replicas and Mf put about 35 fF on vgf, and Cgf brings the node to
-* about 60 fF against the clock ripple. Cgc lifts vgf by about a fifth of
-* each output step, so Mf's current grows as the output rises and a large
-* pulse no longer falls along a ramp at Mf's saturation current. The
-* return after 10,000 electrons drops from about 10 to about 9 tau_f, and
-* the extra current on large pulses also cancels Mf's saturation, so the
-* linearity error falls below 1 %. Cgc adds 16 fF to csa_out.
-XCgf  vgf   vdd   sky130_fd_pr__cap_mim_m3_1 W=3   L=3
-XCgc  vgf   out   sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.7
+* Feedback gate hold
+* vgm follows the replica's vgf through the gate until the search is done
+* and then keeps its charge, so Cgc lifts Mf's gate by about a quarter of
+* each output step for the whole return instead of decaying through the
+* replicas' diodes. The opening step stays under 1 mV because the n- and
+* p-channel halves inject charge of opposite sign.
+XMdn  done_n done   vss   vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMdp  done_n done   vdd   vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMgn  vgm   done_n vgf   vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMgp  vgm   done   vgf   vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+
+* Isolator
+* Two diode-connected p-channel devices back to back, in a well of their
+* own at vgf, let vgm track slow drifts of vgf after the gate opens.
+XMia  vgm   vgm    vgf   vgf  sky130_fd_pr__pfet_01v8 W=0.42 L=1    ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMib  vgf   vgf    vgm   vgf  sky130_fd_pr__pfet_01v8 W=0.42 L=1    ad=0.12 as=0.12 pd=1.42  ps=1.42
+
+* Feedback gate coupling
+* Cgc against Cgf, Mf's gate and the switches sets the coupling fraction.
+XCgf  vgm   vss   sky130_fd_pr__cap_mim_m3_1 W=3.2  L=3.2
+XCgc  vgm   out   sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
 
 .ends csa

@@ -4,10 +4,10 @@
 * Included by the benches and never listed as a cell, so that the layout of
 * each leaf block stays visible to the sign-off.
 
-.subckt pixel in out vth ibias clk code4 code3 code2 code1 code0 half rst hit vdd vss
+.subckt pixel in out vth ibias clk code4 code3 code2 code1 code0 half rst done hit vdd vss
 
 * Amplifier and its bias
-Xcsa   in out out rst vgf vcasn vcasp vbp vdd vss                  csa
+Xcsa   in out out rst done vgf vcasn vcasp vbp vdd vss                  csa
 Xbias  ibias clk vgf vbl vcasn vcasp vbp vbd vbt vdd vss            repbias
 
 * Discriminator and trim

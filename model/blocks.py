@@ -88,7 +88,7 @@ def roles(cells):
     nfet = lambda device: "nfet" in device.model
     return {
         "m1":         pick(csa, "input device", lambda d: nfet(d) and d.gate == "in"),
-        "mf":         pick(csa, "feedback device", lambda d: nfet(d) and d.gate == "vgf"
+        "mf":         pick(csa, "feedback device", lambda d: nfet(d) and d.gate == "vgm"
                            and {d.drain, d.source} == {"in", "out"}),
         "load":       pick(csa, "load source", lambda d: d.gate == "vbp"),
         "pair_inp":   pick(disc, "input pair device on inp", lambda d: d.gate == "inp"),

@@ -27,7 +27,7 @@ Vreset  rst   0 0
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-Xcsa in out out rst vgf vcasn vcasp vbp vdd 0 csa
+Xcsa in out out rst vdd vgf vcasn vcasp vbp vdd 0 csa
 
 * ----------------------------------------------------------------------------
 * Control

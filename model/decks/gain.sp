@@ -6,15 +6,11 @@ transistor gain of the pixel model
 * reference, so that the model is held against the transistors' own gain.
 
 * ----------------------------------------------------------------------------
-* Charge steps
+* Charge pulses
 * ----------------------------------------------------------------------------
-.param sa1 = 1000
-.param sa2 = {sa1 + 10000}
-
-Vqa    qa      0       PWL(0 0
-+ 4u    0               4.01u  {-sa1*dv}
-+ 7u    {-sa1*dv}       7.01u  {-sa2*dv})
-Vqb    qb      qa      0
+Iqa    qm      0       PWL(0 0
++ 7.5u    0  7.501u   {1000*ie}              7.51u    {1000*ie}              7.511u 0
++ 10.5u   0  10.501u  {10000*ie}             10.51u   {10000*ie}             10.511u 0)
 
 * ----------------------------------------------------------------------------
 * Control
@@ -26,7 +22,7 @@ Vqb    qb      qa      0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 10u 3.3u 2n
+tran 1n 13.5u 7u 2n
 wrdata gain.data v(out) i(vamm)
 .endc
 .end

@@ -42,7 +42,7 @@ Isignal 0 in dc 0 ac 1
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-Xcopy in out out vth ibias clk rst vgf vdd 0 pixel_resistor
+Xcopy in out out vth ibias clk rst vdd vgf vdd 0 pixel_resistor
 
 * ----------------------------------------------------------------------------
 * Control
