@@ -38,9 +38,10 @@ XCfb  mid   in    sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
 * Feedback transistor
 * Mf runs in deep weak inversion, where its threshold mismatch enters
 * tau_f as exp(dVth/nUT). Against the mean of its eight replicas it keeps
-* a sigma of ln I of 0.15 at W 3.36 (0.41 at W 0.42). L 0.5 keeps the
-* device out of the kit's long-channel bins, whose charge at L 1 and more
-* raised the small-signal gain and broke linearity.
+* a sigma of ln I of 0.095 at W 3.36, against 0.46 at W 0.42 (120 samples
+* at tt). L 0.5 keeps the device out of the kit's long-channel bins,
+* whose charge at L 1 and more raised the small-signal gain and broke
+* linearity.
 XMf   out   vgm   in    vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
 
 * Reset across Cf
@@ -61,12 +62,15 @@ XMip  rst_n rst   vdd   vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.
 * vgm follows the replica's vgf through the gate until the search is done
 * and then keeps its charge, so Cgc lifts Mf's gate by about a quarter of
 * each output step for the whole return instead of decaying through the
-* replicas' diodes. The opening step stays under 1 mV because the n- and
-* p-channel halves inject charge of opposite sign.
-XMdn  done_n done   vss   vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XMdp  done_n done   vdd   vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+* replicas' diodes. The two long inverters slow both gate edges to let
+* most of the switches' channel charge flow back to vgf, which keeps the
+* opening step on vgm under 1 mV; with fast edges it was 1 to 3 mV.
+XMdn  done_n done   vss   vss  sky130_fd_pr__nfet_01v8 W=0.42 L=4    ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMdp  done_n done   vdd   vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=4    ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMen  done_d done_n vss   vss  sky130_fd_pr__nfet_01v8 W=0.42 L=4    ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMep  done_d done_n vdd   vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=4    ad=0.12 as=0.12 pd=1.42  ps=1.42
 XMgn  vgm   done_n vgf   vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XMgp  vgm   done   vgf   vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMgp  vgm   done_d vgf   vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
 
 * Isolator
 * Two diode-connected p-channel devices back to back, in a well of their

@@ -116,9 +116,10 @@ XNbt9 vbt     vbt     vss     vss  sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29
 * PTAT reference
 * ----------------------------------------------------------------------------
 * Both NMOS sides run in weak inversion with bulk at vss, so sc settles at
-* UT ln 8 and the current is UT ln 8 f Cref. W 2 L 1 keeps the gate load on
-* ng small; larger devices left the reference settling for 5 us after the
-* supply ramp, past the start-up limit.
+* UT ln 6 and the current is UT ln 6 f Cref. The density ratio of 6 sets
+* tau_f, because Cref stays a whole number of MIM units. W 2 L 1 keeps the
+* gate load on ng small; larger devices left the reference settling for
+* 5 us after the supply ramp, past the start-up limit.
 XNa   ng      ng      vss     vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNb0  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNb1  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -126,17 +127,22 @@ XNb2  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58
 XNb3  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNb4  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNb5  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNb6  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNb7  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPa0  vp      vp      vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPa1  vp      vp      vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPb0  ng      vp      vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPb1  ng      vp      vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Hold capacitor
-* Four times Cref. Each transfer moves sc by a fifth of its level, and Csh
-* with the switched Cref settles in about 0.4 us, well inside start-up.
-XCsh  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7
+* Eight MIM units, four times Cref. Each transfer moves sc by a fifth of
+* its level, and Csh with the switched Cref settles in about 0.4 us.
+XCsh0  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
+XCsh1  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
+XCsh2  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
+XCsh3  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
+XCsh4  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
+XCsh5  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
+XCsh6  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
+XCsh7  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
 
 * Start-up
 * The sense device pulls ks low once ng carries current; at twice Na's
@@ -166,8 +172,8 @@ XM1r  n1r     inr     vss     vss  sky130_fd_pr__nfet_01v8 W=2.67 L=1    ad=0.77
 * ----------------------------------------------------------------------------
 * Half the reference current feeds eight copies of Mf with their sources at
 * inr, so each carries the saturation current that Mf sees at the baseline.
-* The copies have Mf's own size, so that Mf against their mean keeps a
-* threshold sigma of 3.3 mV.
+* The copies have Mf's own size. Their mean has a threshold sigma of
+* 1.2 mV, and Mf against it a sigma of ln I of 0.095 (120 samples at tt).
 XPf   vgf     vp      vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfr0 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
 XMfr1 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
@@ -228,12 +234,11 @@ XNdb2 phase2  dlb     vss     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.5  ad=0.12
 XPdb2 phase2  dlb     vdd     vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Switched reference capacitor
-* 31 fF (3.93 um squared at 2 fF/um2) sets I_s per Mf copy so that the
-* shortest tau_f at the three CI corners stays above the 100 ns floor and
-* the longest return below 1.5 us. The window between the two is only
-* about 12 % either way, because the return is 9 to 11 tau_f.
+* Two MIM units in parallel, the unit of both Cf plates and of Csh, so that
+* tau_f, the ratio of Cf to Cref, does not move with the MIM edge term.
 XSwa  ct      phase1  sc      vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSwb  ct      phase2  vss     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCref ct      vss     sky130_fd_pr__cap_mim_m3_1 W=3.78 L=3.78
+XCrefa ct     vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
+XCrefb ct     vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
 
 .ends repbias
