@@ -674,6 +674,53 @@ def margin_figures(folder):
 
 
 # ----------------------------------------------------------------------------
+# Convergence figures
+# ----------------------------------------------------------------------------
+
+def deviation_pct(value, reference):
+    if reference == 0:
+        raise MeasureError("reference value is zero")
+    return (value - reference) / reference * 100
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    if len(values) == 0:
+        raise MeasureError("nothing to compare")
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
+def return_and_decays(path):
+    time, out, current = read_table(path, 3)
+    pulses = find_pulses(time, current)
+    decays = small_pulse_decays(time, out, pulses)
+    if not decays:
+        raise MeasureError(f"{path}: no small pulse for tau_f")
+    return return_us(time, out, pulses), decays
+
+
+def convergence_figures(folder):
+    """Return and tau_f at the bench setting against the reference run."""
+    bench_return, bench_decays = return_and_decays(
+        os.path.join(folder, "convergence_bench.data"))
+    reference_return, reference_decays = return_and_decays(
+        os.path.join(folder, "convergence_reference.data"))
+    if len(bench_decays) != len(reference_decays):
+        raise MeasureError(f"{len(bench_decays)} small pulses at the bench setting, "
+                           f"{len(reference_decays)} in the reference")
+    return_pct = deviation_pct(bench_return, reference_return)
+    tau_pct = worst([deviation_pct(bench, reference)
+                     for bench, reference in zip(bench_decays, reference_decays)])
+    return [("convergence_pct", worst([return_pct, tau_pct])),
+            ("convergence_return_pct", return_pct),
+            ("convergence_tau_pct", tau_pct),
+            ("return_us", bench_return),
+            ("reference_return_us", reference_return)] + [
+        ("tau_f_ns", value) for value in bench_decays] + [
+        ("reference_tau_f_ns", value) for value in reference_decays]
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -687,6 +734,7 @@ BENCHES = {
     "calibration": calibration_figures,
     "startup": startup_figures,
     "margins": margin_figures,
+    "convergence": convergence_figures,
 }
 
 

@@ -725,3 +725,102 @@ def test_peak_spread_known_answer():
     assert spread == pytest.approx(np.std([0.050, 0.054, 0.046, 0.050]), rel=1e-6)
     with pytest.raises(measure.MeasureError):
         double_count.peak_spread(time, out, np.array([12e-6]))
+
+
+# ----------------------------------------------------------------------------
+# Convergence
+# ----------------------------------------------------------------------------
+
+def pulse_record(starts, charges, taus, gain=20e-3 / 1000, rise=2e-9, end=None,
+                 baseline=0.64, shift=(0.0, 0.0), step=1e-9):
+    """Pulses with a decay time each; shift is (time, step) of the baseline."""
+    end = starts[-1] + 2e-6 if end is None else end
+    time = np.arange(0, end, step)
+    out = np.full_like(time, baseline) + shift[1] * (time >= shift[0])
+    current = np.zeros_like(time)
+    for start, electrons, tau in zip(starts, charges, taus):
+        current += trapezoid_current(time, start, electrons)
+        after = np.clip(time - start, 0, None)
+        shape = np.where(time < start, 0, (1 - np.exp(-after / rise)) * np.exp(-after / tau))
+        out += gain * electrons * shape / np.max(shape)
+    return time, out, current
+
+
+def write_convergence(folder, bench_taus, reference_taus):
+    charges = [300] * (len(bench_taus) - 1) + [10000]
+    starts = 1e-6 + 3e-6 * np.arange(len(charges))
+    for name, taus in (("convergence_bench.data", bench_taus),
+                       ("convergence_reference.data", reference_taus)):
+        time, out, current = pulse_record(starts, charges, taus)
+        write(folder / name, [time, out, current])
+
+
+def test_convergence_known_answer(tmp_path):
+    # A 3 % longer decay gives 3 % on tau_f, and 3 % on the return less the
+    # peak's own small shift
+    write_convergence(tmp_path, [154.5e-9, 206e-9], [150e-9, 200e-9])
+    figures = dict(measure.convergence_figures(str(tmp_path)))
+    assert figures["convergence_tau_pct"] == pytest.approx(3.0, abs=0.15)
+    assert figures["convergence_return_pct"] == pytest.approx(3.0, abs=0.3)
+    assert figures["tau_f_ns"] == pytest.approx(154.5, rel=0.02)
+    assert figures["reference_tau_f_ns"] == pytest.approx(150, rel=0.02)
+
+
+def test_convergence_short_decay_is_negative(tmp_path):
+    write_convergence(tmp_path, [145.5e-9, 200e-9], [150e-9, 200e-9])
+    figures = dict(measure.convergence_figures(str(tmp_path)))
+    assert figures["convergence_tau_pct"] == pytest.approx(-3.0, abs=0.15)
+    assert abs(figures["convergence_return_pct"]) < 0.1
+    assert figures["convergence_pct"] == figures["convergence_tau_pct"]
+
+
+@pytest.mark.parametrize("bench_taus, expected", [
+    ([153e-9, 145.5e-9], -3.0), ([145.5e-9, 153e-9], -3.0),
+    ([154.5e-9, 147e-9], 3.0), ([147e-9, 154.5e-9], 3.0)])
+def test_convergence_takes_the_worst_tau(tmp_path, bench_taus, expected):
+    write_convergence(tmp_path, bench_taus + [200e-9], [150e-9, 150e-9, 200e-9])
+    figures = dict(measure.convergence_figures(str(tmp_path)))
+    assert figures["convergence_tau_pct"] == pytest.approx(expected, abs=0.15)
+
+
+@pytest.mark.parametrize("values, expected", [([0.5, -2.0], -2.0), ([-2.0, 0.5], -2.0),
+                                              ([2.0, -0.5], 2.0), ([-0.5, 2.0], 2.0)])
+def test_worst_keeps_the_sign(values, expected):
+    assert measure.worst(values) == expected
+
+
+def test_convergence_worst_of_return_and_tau(tmp_path):
+    # The return moves by about 3 %, tau_f of the 300 e pulse not at all
+    write_convergence(tmp_path, [150e-9, 206e-9], [150e-9, 200e-9])
+    figures = dict(measure.convergence_figures(str(tmp_path)))
+    assert abs(figures["convergence_tau_pct"]) < 0.1
+    assert figures["convergence_pct"] == figures["convergence_return_pct"]
+    assert figures["convergence_pct"] > 2.5
+
+
+def test_convergence_needs_both_runs(tmp_path):
+    write_convergence(tmp_path, [150e-9, 200e-9], [150e-9, 200e-9])
+    os.remove(tmp_path / "convergence_reference.data")
+    with pytest.raises(measure.MeasureError):
+        measure.convergence_figures(str(tmp_path))
+    shutil.copy(os.path.join(CASES, "garbled.data"), tmp_path / "convergence_reference.data")
+    with pytest.raises(measure.MeasureError):
+        measure.convergence_figures(str(tmp_path))
+
+
+def test_convergence_runs_must_match(tmp_path):
+    write_convergence(tmp_path, [150e-9, 200e-9], [150e-9, 200e-9])
+    time, out, current = pulse_record([1e-6, 4e-6, 7e-6], [300, 300, 10000],
+                                      [150e-9, 150e-9, 200e-9])
+    write(tmp_path / "convergence_reference.data", [time, out, current])
+    with pytest.raises(measure.MeasureError):
+        measure.convergence_figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("bench", ["convergence"])
+def test_new_benches_exit_nonzero_without_data(tmp_path, bench):
+    script = os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py")
+    result = subprocess.run([sys.executable, script, bench], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert "=" not in result.stdout
