@@ -8,7 +8,7 @@ CORNER   ?= tt_1v80_27C
 JOBS     ?= $(shell nproc)
 IVERILOG ?= iverilog
 PYTHON_EXE ?= python3
-BENCHES  := pulse noise loop channel calibration disc startup convergence
+BENCHES  := pulse noise loop channel calibration disc startup convergence pulse_train
 
 .PHONY: all test unit logic flow layout picture plots model signoff pending $(BENCHES) crossings double-count clean
 

@@ -721,6 +721,49 @@ def convergence_figures(folder):
 
 
 # ----------------------------------------------------------------------------
+# Pulse train figures
+# ----------------------------------------------------------------------------
+
+TRAIN_LENGTH = 20
+TRAIN_CHARGES = [300] + [2800] * TRAIN_LENGTH + [10000] + [300]
+
+
+def check_train(pulses, tolerance=0.1):
+    if len(pulses) != len(TRAIN_CHARGES):
+        raise MeasureError(f"{len(pulses)} charge pulses, {len(TRAIN_CHARGES)} expected")
+    for pulse, electrons in zip(pulses, TRAIN_CHARGES):
+        if abs(pulse[2] - electrons) > tolerance * electrons:
+            raise MeasureError(f"pulse at {pulse[0]:.3e} s carries {pulse[2]:.0f} e, "
+                               f"{electrons} expected")
+
+
+def hits_per_pulse(time, hit, supply, pulses, indices):
+    """Rising edges of hit from each pulse's start to the next pulse."""
+    edges = logic_edges(time, hit, supply)
+    return [int(np.count_nonzero((edges >= pulses[index][0])
+                                 & (edges < window_end(pulses, index, time))))
+            for index in indices]
+
+
+def train_figures(folder):
+    time, out, current, hit, supply = read_table(os.path.join(folder, "pulse_train.data"), 5)
+    pulses = find_pulses(time, current)
+    check_train(pulses)
+    first, last = 0, len(pulses) - 1
+    hits = hits_per_pulse(time, hit, supply, pulses, range(first + 1, last))
+
+    before = baseline_before(time, out, pulses[first][0])
+    after = baseline_before(time, out, pulses[last][0])
+    tau_before = decay_ns(time, out, pulses, first)
+    tau_after = decay_ns(time, out, pulses, last)
+    return [("train_hits", count) for count in hits] + [
+        ("train_baseline_mv", (after - before) * 1e3),
+        ("train_tau_pct", deviation_pct(tau_after, tau_before)),
+        ("tau_f_before_ns", tau_before),
+        ("tau_f_after_ns", tau_after)]
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -735,6 +778,7 @@ BENCHES = {
     "startup": startup_figures,
     "margins": margin_figures,
     "convergence": convergence_figures,
+    "pulse_train": train_figures,
 }
 
 

@@ -817,7 +817,80 @@ def test_convergence_runs_must_match(tmp_path):
         measure.convergence_figures(str(tmp_path))
 
 
-@pytest.mark.parametrize("bench", ["convergence"])
+# ----------------------------------------------------------------------------
+# Pulse train
+# ----------------------------------------------------------------------------
+
+TRAIN_STARTS = np.concatenate(([1e-6], 2e-6 + 1e-6 * np.arange(20), [22e-6, 24e-6]))
+
+
+def train_record(tau_after=150e-9, shift=0.0, length=20, threshold=28e-3):
+    """The train bench's pulses, with hit high wherever csa_out is above
+    the threshold; shift moves the baseline after the train."""
+    charges = [300] + [2800] * length + [10000, 300]
+    starts = np.concatenate((TRAIN_STARTS[:1 + length], TRAIN_STARTS[-2:]))
+    taus = [150e-9] * (len(charges) - 1) + [tau_after]
+    time, out, current = pulse_record(starts, charges, taus, end=starts[-1] + 0.6e-6,
+                                      shift=(23.5e-6, shift))
+    hit = np.where(out - 0.64 > threshold, 1.8, 0.0)
+    return [time, out, current, hit, np.full_like(time, 1.8)]
+
+
+def test_train_known_answer(tmp_path):
+    write(tmp_path / "pulse_train.data", train_record(tau_after=157.5e-9, shift=0.4e-3))
+    figures = measure.train_figures(str(tmp_path))
+    hits = [value for name, value in figures if name == "train_hits"]
+    assert hits == [1] * 21
+    figures = dict(figures)
+    assert figures["train_baseline_mv"] == pytest.approx(0.4, abs=0.02)
+    assert figures["train_tau_pct"] == pytest.approx(5.0, abs=0.3)
+
+
+def test_train_signs(tmp_path):
+    write(tmp_path / "pulse_train.data", train_record(tau_after=142.5e-9, shift=-0.4e-3))
+    figures = dict(measure.train_figures(str(tmp_path)))
+    assert figures["train_baseline_mv"] == pytest.approx(-0.4, abs=0.02)
+    assert figures["train_tau_pct"] == pytest.approx(-5.0, abs=0.3)
+
+
+def test_train_judges_every_pulse(tmp_path):
+    columns = train_record()
+    time, hit = columns[0], columns[3]
+    # a second edge in the fourth 2,800 e window, none in the tenth, and a
+    # hit that stays high into the 10,000 e window
+    hit[(time > 5.6e-6) & (time < 5.65e-6)] = 1.8
+    hit[(time > 11e-6) & (time < 11.9e-6)] = 0.0
+    hit[(time > 21.05e-6) & (time < 22.5e-6)] = 1.8
+    write(tmp_path / "pulse_train.data", columns)
+    hits = [value for name, value in measure.train_figures(str(tmp_path)) if name == "train_hits"]
+    expected = [1] * 21
+    expected[3], expected[9], expected[20] = 2, 0, 0
+    assert hits == expected
+
+
+def test_train_probes_do_not_count(tmp_path):
+    # Hits on the 300 e probes are outside every judged window
+    columns = train_record(threshold=3e-3)
+    write(tmp_path / "pulse_train.data", columns)
+    hits = [value for name, value in measure.train_figures(str(tmp_path)) if name == "train_hits"]
+    assert hits == [1] * 21
+
+
+def test_train_needs_the_whole_train(tmp_path):
+    write(tmp_path / "pulse_train.data", train_record(length=19))
+    with pytest.raises(measure.MeasureError):
+        measure.train_figures(str(tmp_path))
+
+
+def test_train_needs_hit_and_data(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.train_figures(str(tmp_path))
+    write(tmp_path / "pulse_train.data", train_record()[:3])
+    with pytest.raises(measure.MeasureError):
+        measure.train_figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("bench", ["convergence", "pulse_train"])
 def test_new_benches_exit_nonzero_without_data(tmp_path, bench):
     script = os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py")
     result = subprocess.run([sys.executable, script, bench], capture_output=True, text=True,
