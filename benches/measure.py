@@ -674,6 +674,96 @@ def margin_figures(folder):
 
 
 # ----------------------------------------------------------------------------
+# Convergence figures
+# ----------------------------------------------------------------------------
+
+def deviation_pct(value, reference):
+    if reference == 0:
+        raise MeasureError("reference value is zero")
+    return (value - reference) / reference * 100
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    if len(values) == 0:
+        raise MeasureError("nothing to compare")
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
+def return_and_decays(path):
+    time, out, current = read_table(path, 3)
+    pulses = find_pulses(time, current)
+    decays = small_pulse_decays(time, out, pulses)
+    if not decays:
+        raise MeasureError(f"{path}: no small pulse for tau_f")
+    return return_us(time, out, pulses), decays
+
+
+def convergence_figures(folder):
+    """Return and tau_f at the bench setting against the reference run."""
+    bench_return, bench_decays = return_and_decays(
+        os.path.join(folder, "convergence_bench.data"))
+    reference_return, reference_decays = return_and_decays(
+        os.path.join(folder, "convergence_reference.data"))
+    if len(bench_decays) != len(reference_decays):
+        raise MeasureError(f"{len(bench_decays)} small pulses at the bench setting, "
+                           f"{len(reference_decays)} in the reference")
+    return_pct = deviation_pct(bench_return, reference_return)
+    tau_pct = worst([deviation_pct(bench, reference)
+                     for bench, reference in zip(bench_decays, reference_decays)])
+    return [("convergence_pct", worst([return_pct, tau_pct])),
+            ("convergence_return_pct", return_pct),
+            ("convergence_tau_pct", tau_pct),
+            ("return_us", bench_return),
+            ("reference_return_us", reference_return)] + [
+        ("tau_f_ns", value) for value in bench_decays] + [
+        ("reference_tau_f_ns", value) for value in reference_decays]
+
+
+# ----------------------------------------------------------------------------
+# Pulse train figures
+# ----------------------------------------------------------------------------
+
+TRAIN_LENGTH = 20
+TRAIN_CHARGES = [300] + [2800] * TRAIN_LENGTH + [10000] + [300]
+
+
+def check_train(pulses, tolerance=0.1):
+    if len(pulses) != len(TRAIN_CHARGES):
+        raise MeasureError(f"{len(pulses)} charge pulses, {len(TRAIN_CHARGES)} expected")
+    for pulse, electrons in zip(pulses, TRAIN_CHARGES):
+        if abs(pulse[2] - electrons) > tolerance * electrons:
+            raise MeasureError(f"pulse at {pulse[0]:.3e} s carries {pulse[2]:.0f} e, "
+                               f"{electrons} expected")
+
+
+def hits_per_pulse(time, hit, supply, pulses, indices):
+    """Rising edges of hit from each pulse's start to the next pulse."""
+    edges = logic_edges(time, hit, supply)
+    return [int(np.count_nonzero((edges >= pulses[index][0])
+                                 & (edges < window_end(pulses, index, time))))
+            for index in indices]
+
+
+def train_figures(folder):
+    time, out, current, hit, supply = read_table(os.path.join(folder, "pulse_train.data"), 5)
+    pulses = find_pulses(time, current)
+    check_train(pulses)
+    first, last = 0, len(pulses) - 1
+    hits = hits_per_pulse(time, hit, supply, pulses, range(first + 1, last))
+
+    before = baseline_before(time, out, pulses[first][0])
+    after = baseline_before(time, out, pulses[last][0])
+    tau_before = decay_ns(time, out, pulses, first)
+    tau_after = decay_ns(time, out, pulses, last)
+    return [("train_hits", count) for count in hits] + [
+        ("train_baseline_mv", (after - before) * 1e3),
+        ("train_tau_pct", deviation_pct(tau_after, tau_before)),
+        ("tau_f_before_ns", tau_before),
+        ("tau_f_after_ns", tau_after)]
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -687,6 +777,8 @@ BENCHES = {
     "calibration": calibration_figures,
     "startup": startup_figures,
     "margins": margin_figures,
+    "convergence": convergence_figures,
+    "pulse_train": train_figures,
 }
 
 
