@@ -15,31 +15,37 @@ import klayout.db as db
 # Terminals are drain, gate, source, body.
 
 CSA = {
-    #  name     model         W     L     fingers  drain    gate    source  body
-    "M1":   ("nfet_01v8",     8,    1,    1,  ("n1",    "in",    "vss",   "vss")),
-    "M2":   ("nfet_01v8",     4,    0.5,  1,  ("drain", "vcasn", "n1",    "vss")),
-    "M3":   ("pfet_01v8_lvt", 8,    0.5,  2,  ("drain", "vcasp", "n2",    "vdd")),
-    "M4a":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
-    "M4b":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
-    "M4c":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
-    "M4d":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
-    "M4e":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
-    "M4f":  ("pfet_01v8",     1,    2,    1,  ("n2",    "vbp",   "vdd",   "vdd")),
-    "Mf":   ("nfet_01v8",     3.36, 0.5,  1,  ("out",   "vgf",   "in",    "vss")),
-    "Mra":  ("nfet_01v8",     0.84, 0.15, 1,  ("out",   "rst",   "mid",   "vss")),
-    "Mrb":  ("nfet_01v8",     0.84, 0.15, 1,  ("mid",   "rst",   "in",    "vss")),
-    "Mrd":  ("nfet_01v8",     0.42, 0.15, 1,  ("in",    "rst_n", "in",    "vss")),
-    "Mrm":  ("nfet_01v8",     0.84, 0.15, 1,  ("mid",   "rst_n", "mid",   "vss")),
-    "Min":  ("nfet_01v8",     0.42, 0.15, 1,  ("rst_n", "rst",   "vss",   "vss")),
-    "Mip":  ("pfet_01v8",     0.84, 0.15, 1,  ("rst_n", "rst",   "vdd",   "vdd")),
+    # name    model           W     L     fingers    drain     gate      source    body
+    "M1":   ("nfet_01v8",     8,    1,    2,       ("n1",     "in",     "vss",    "vss")),
+    "M2":   ("nfet_01v8",     4,    0.5,  1,       ("drain",  "vcasn",  "n1",     "vss")),
+    "M3":   ("pfet_01v8_lvt", 8,    0.5,  2,       ("drain",  "vcasp",  "n2",     "vdd")),
+    "M4a":  ("pfet_01v8",     1,    2,    1,       ("n2",     "vbp",    "vdd",    "vdd")),
+    "M4b":  ("pfet_01v8",     1,    2,    1,       ("n2",     "vbp",    "vdd",    "vdd")),
+    "M4c":  ("pfet_01v8",     1,    2,    1,       ("n2",     "vbp",    "vdd",    "vdd")),
+    "M4d":  ("pfet_01v8",     1,    2,    1,       ("n2",     "vbp",    "vdd",    "vdd")),
+    "M4e":  ("pfet_01v8",     1,    2,    1,       ("n2",     "vbp",    "vdd",    "vdd")),
+    "M4f":  ("pfet_01v8",     1,    2,    1,       ("n2",     "vbp",    "vdd",    "vdd")),
+    "Mf":   ("nfet_01v8",     3.36, 0.5,  1,       ("out",    "vgm",    "in",     "vss")),
+    "Mra":  ("nfet_01v8",     0.84, 0.15, 1,       ("out",    "rst",    "mid",    "vss")),
+    "Mrb":  ("nfet_01v8",     0.84, 0.15, 1,       ("mid",    "rst",    "in",     "vss")),
+    "Mrd":  ("nfet_01v8",     0.42, 0.15, 1,       ("in",     "rst_n",  "in",     "vss")),
+    "Mrm":  ("nfet_01v8",     0.84, 0.15, 1,       ("mid",    "rst_n",  "mid",    "vss")),
+    "Min":  ("nfet_01v8",     0.42, 0.15, 1,       ("rst_n",  "rst",    "vss",    "vss")),
+    "Mip":  ("pfet_01v8",     0.84, 0.15, 1,       ("rst_n",  "rst",    "vdd",    "vdd")),
+    "Mdn":  ("nfet_01v8",     0.42, 0.15, 1,       ("done_n", "done",   "vss",    "vss")),
+    "Mdp":  ("pfet_01v8",     0.42, 0.15, 1,       ("done_n", "done",   "vdd",    "vdd")),
+    "Mgn":  ("nfet_01v8",     0.42, 0.15, 1,       ("vgm",    "done_n", "vgf",    "vss")),
+    "Mgp":  ("pfet_01v8",     0.42, 0.15, 1,       ("vgm",    "done",   "vgf",    "vdd")),
+    "Mia":  ("pfet_01v8",     0.42, 1,    1,       ("vgm",    "vgm",    "vgf",    "vgf")),
+    "Mib":  ("pfet_01v8",     0.42, 1,    1,       ("vgf",    "vgf",    "vgm",    "vgf")),
 }
 
 # MIM plates: W, L, top plate, bottom plate
 CSA_CAPS = {
     "Cfa":  (2.63, 2.63, "mid", "out"),
     "Cfb":  (2.63, 2.63, "mid", "in"),
-    "Cgf":  (3,    3,    "vgf", "vdd"),
-    "Cgc":  (2.7,  2.7,  "vgf", "out"),
+    "Cgf":  (3.2,  3.2,  "vgm", "vss"),
+    "Cgc":  (1.85, 1.85, "vgm", "out"),
 }
 
 DISC = {
@@ -98,33 +104,44 @@ DISC = {
 #
 # The channel holds one metal2 track a net: bottom-row nets, nets that both
 # rows reach, top-row nets, listed from the bottom ("" leaves a track
-# free). A net with tracks on both sides is joined by a metal1 column at the
-# left end, or at the right end if listed in right. A device in ties also
-# takes its tap net to that net's track. spread, in nm, moves a device's
-# contacts away from its gates. A device in short keeps the metal1 of its
-# source and drain to one contact at the channel side, and local
-# interconnect carries the rest of the column. caps lists the MIM
-# plates left to right after the bottom row, and the two in pair share one
-# top strap.
+# free, "a/b" puts two nets that never overlap on one track). A net with
+# tracks on both sides is joined by a metal1 column at the left end, or at
+# the right end if listed in right. shields gives a net a track of its
+# guard net on each side, unless the neighbouring entry is that net
+# already; guard tracks run a pitch past both ends of the net they guard
+# and take a via wherever a wire of their net crosses them. A device in
+# ties also takes its tap net to that net's track. spread, in nm, moves a
+# device's contacts away from its gates. A device in short has a single
+# contact at the channel end of its source and of its drain, and no local
+# interconnect along them, which is enough for the nanoamperes of a
+# feedback device. caps lists the MIM plates left to right after the bottom
+# row, and the two in pair share one top strap.
 
-# drain and vss are the nets that both rows reach, so they sit in the
-# middle. in and out keep seven tracks
-# apart, and mid runs between the two reset lines, because every fF from
-# in or mid to out adds to Cf. Mf turns its out side towards the reset
-# switches and its in side towards Cfb, and keeps its metal1 short. Cgc
-# stands beside Cfa, whose bottom plate is out too, so no out plate faces
-# in.
+# mid has a vss track on each side. in takes the lowest track, so that no
+# in wire crosses out, and only the out contacts of Mra and Mf cross in. The reset switches keep
+# their contacts clear of their gates, which holds mid's coupling to rst
+# and to rst_n small and equal. Mf stands 1 um clear of Mra, away from the
+# reset lines, and faces Cfb with its in side. vgm holds its charge
+# through the isolator, so it runs between two vss tracks from Mf's gate
+# to the gate devices above Cgc and Cgf. done and done_n sit next to the
+# top row, so that their gate wires beside vgm are short. Mgp's gate wire
+# reaches one track further than Mgn's, and Mgp keeps its contacts further
+# from its gate, which leaves vgm equally coupled to done and done_n. The
+# isolator has a well of its own at vgf, tied through Mia's source.
 CSA_PLAN = {
-    "bottom":   [("vss", ["M1", "M2", "Mrd", "Mrb", "Mrm", "Min", "Mra", "Mf~"])],
-    "top":      [("vdd", ["Mip", "+0.1", "M3", "+0.1", "M4a+M4b+M4c+M4d+M4e+M4f"])],
-    "nets_n":   ["in", "n1", "vgf", "vcasn", "rst", "mid", "rst_n", "out"],
-    "nets_mid": ["vss", "drain"],
-    "nets_p":   ["rst", "rst_n", "vcasp", "n2", "vbp", "vdd"],
+    "bottom":   [("vss", ["M2~", "M1", "Min", "Mrd", "Mrb", "Mrm", "Mra", "+1", "Mf~"])],
+    "top":      [("vdd", ["Mip", "+0.1", "M3", "+0.1", "M4a+M4b+M4c+M4d+M4e+M4f", "Mgp~", "Mdp"]),
+                 ("vss", ["Mdn~", "Mgn"]),
+                 ("vgf", ["Mia~", "Mib"])],
+    "nets_n":   ["in", "mid", "n1/out", "vcasn", "rst", "rst_n"],
+    "nets_mid": ["drain/vss", "vgm"],
+    "nets_p":   ["vcasp", "n2", "vbp", "done/rst_n", "done_n/rst", "vgf"],
+    "shields":  {"mid": "vss", "vgm": "vss"},
     "right":    [],
-    "ties":     ["Mip", "Min"],
+    "ties":     ["Min", "Mdn", "Mia"],
     "caps":     ["Cfb", "Cfa", "Cgc", "Cgf"],
     "pair":     ("Cfb", "Cfa"),
-    "spread":   {"Mf": 250},
+    "spread":   {"Mf": 250, "Mrd": 250, "Mrb": 250, "Mrm": 250, "Mra": 250, "Mgn": 250, "Mgp": 450},
     "short":    ["Mf"],
 }
 
@@ -152,7 +169,7 @@ DISC_PLAN = {
 }
 
 PORTS = {
-    "csa":  "in drain out rst vgf vcasn vcasp vbp vdd vss",
+    "csa":  "in drain out rst done vgf vcasn vcasp vbp vdd vss",
     "disc": "inp inn trim_p trim_n vbd hit vdd vss",
 }
 
@@ -259,15 +276,17 @@ class Transistor:
         ends = (source, drain) if not mirrored else (drain, source)
         for k, cx in enumerate(contacts):
             net = ends[k % 2]
-            canvas.column("licon", cx, min(edge, far) + 60, max(edge, far) - 60, CONTACT, 340)
-            low, high = min(edge, far) + 60 - 85, max(edge, far) - 60 + 85
-            if high - low < 340:
-                low, high = (low + high) // 2 - 170, (low + high) // 2 + 170
-            canvas.box("li", cx - 85, low, cx + 85, high)
             if short:
                 cuts = [edge - side * 145]
+                canvas.square("licon", cx, cuts[0], CONTACT)
+                canvas.box("li", cx - 85, cuts[0] - 170, cx + 85, cuts[0] + 170)
                 canvas.square("mcon", cx, cuts[0], CONTACT)
             else:
+                canvas.column("licon", cx, min(edge, far) + 60, max(edge, far) - 60, CONTACT, 340)
+                low, high = min(edge, far) + 60 - 85, max(edge, far) - 60 + 85
+                if high - low < 340:
+                    low, high = (low + high) // 2 - 170, (low + high) // 2 + 170
+                canvas.box("li", cx - 85, low, cx + 85, high)
                 cuts = canvas.column("mcon", cx, low, high, CONTACT, 360)
             self.stubs.append((net, cx, min(cuts) - 85 - 60, max(cuts) + 85 + 60))
         for k in range(fingers):
@@ -375,11 +394,30 @@ class Core:
                 elif net != rail_net:
                     sys.exit(f"{self.name}: {device.name} needs a track for {net}")
                 self.wire(net, x, min(ends), max(ends))
+                for shield, y, _ in self.shields:
+                    if shield == net and min(ends) < y < max(ends):
+                        self.via(net, x, y)
             for net, x, start in device.gates:
                 if net not in tracks:
                     sys.exit(f"{self.name}: {device.name} needs a track for its gate {net}")
                 self.wire(net, x, start, tracks[net] + side * 160)
                 self.via(net, x, tracks[net])
+
+    def shielded(self, nets):
+        """The track list with a track of the guard net on each side of a guarded net, unless one is there."""
+        shields = self.plan.get("shields", {})
+        entries = []
+        for k, net in enumerate(nets):
+            guard = shields.get(net)
+            below = entries[-1] if entries else ""
+            below = below[0] if isinstance(below, tuple) else below
+            above = nets[k + 1] if k + 1 < len(nets) else ""
+            if guard and guard not in below.split("/"):
+                entries.append((guard, net))
+            entries.append(net)
+            if guard and guard not in above.split("/"):
+                entries.append((guard, net))
+        return entries
 
     def check_wires(self):
         """Metal1 of two nets must keep 0.14 um; two wires of one net that come closer are bridged."""
@@ -487,12 +525,29 @@ class Core:
         c, plan = self.canvas, self.plan
 
         # Tracks from the bottom: bottom row's, both rows', top row's
-        order = plan["nets_n"] + plan["nets_mid"] + plan["nets_p"]
-        low, mid = len(plan["nets_n"]), len(plan["nets_n"]) + len(plan["nets_mid"])
-        self.tracks_n = {net: CHANNEL_GAP + k * TRACK_PITCH for k, net in enumerate(order[:mid]) if net}
-        self.tracks_p = {net: CHANNEL_GAP + k * TRACK_PITCH for k, net in enumerate(order) if net and k >= low}
+        lists = [self.shielded(plan[key]) for key in ("nets_n", "nets_mid", "nets_p")]
+        order = lists[0] + lists[1] + lists[2]
+        low, mid = len(lists[0]), len(lists[0]) + len(lists[1])
+        ys = [CHANNEL_GAP + k * TRACK_PITCH for k in range(len(order))]
+        self.tracks_n, self.tracks_p = {}, {}
+        for k, (entry, y) in enumerate(zip(order, ys)):
+            for net in entry.split("/") if isinstance(entry, str) else []:
+                if net and k < mid:
+                    self.tracks_n[net] = y
+                if net and k >= low:
+                    self.tracks_p[net] = y
+
+        # Guard tracks beside each shielded net, inserted or already there
+        guards = plan.get("shields", {})
+        self.shields = []
+        for k, (entry, y) in enumerate(zip(order, ys)):
+            names = entry.split("/") if isinstance(entry, str) else [entry[0]]
+            for target in order[max(k - 1, 0):k] + order[k + 1:k + 2]:
+                if isinstance(target, str) and guards.get(target) in names:
+                    self.shields.append((guards[target], y, target))
+
         p_edge = CHANNEL_GAP + (len(order) - 1) * TRACK_PITCH + CHANNEL_GAP
-        shared = [net for net in plan["nets_n"] if net and net in plan["nets_p"]]
+        shared = [net for net in self.tracks_n if net in self.tracks_p and self.tracks_n[net] != self.tracks_p[net]]
         left = [net for net in shared if net not in plan["right"]]
         x_start = len(left) * TRACK_PITCH + 600
 
@@ -516,9 +571,23 @@ class Core:
             self.via(net, cx, self.tracks_p[net])
         self.check_wires()
 
+        # Shields run one pitch past both ends of the track that they guard
+        for net, y, target in self.shields:
+            if (net, y) not in self.links:
+                sys.exit(f"{self.name}: no {net} wire crosses the shield of {target}")
+            xs = self.links[(target, self.any_track(target))]
+            self.links[(net, y)] += [min(xs) - TRACK_PITCH, max(xs) + TRACK_PITCH]
+
         # Tracks, each between its outermost vias
+        spans = {}
         for (net, y), xs in self.links.items():
             c.box("met2", min(xs) - 200, y - TRACK // 2, max(xs) + 200, y + TRACK // 2)
+            spans.setdefault(y, []).append((min(xs) - 200, max(xs) + 200, net))
+        for y, row in spans.items():
+            row.sort()
+            for (_, end, net), (start, _, other) in zip(row, row[1:]):
+                if start - end < 140:
+                    sys.exit(f"{self.name}: the tracks of {net} and {other} overlap at y {y}")
 
         # Port labels
         for port in PORTS[self.name].split():
