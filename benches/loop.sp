@@ -49,6 +49,15 @@ Xload_a  hit_a 0 0 vdd vdd hitbuf_a sky130_fd_sc_hd__buf_1
 
 Xcopy_b  in_b drain_b out_b vth_b ibias_b clk rst one vgf_b vdd 0 pixel_resistor
 
+* Held feedback gate
+* With done high only the isolator's sub-picoampere current and the
+* junctions' gmin set Mf's gate, and the operating point would put it 0.1
+* to 0.2 V below vgf, where no pixel is after the gate's opening. Each
+* inductor pins the gate to vgf at DC, as the hold leaves it, and is open
+* across the AC and noise band.
+Lhold_a  xclocked.vgf xclocked.xcsa.vgm 1e12
+Lhold_b  vgf_b        xcopy_b.xcsa.vgm  1e12
+
 
 * ----------------------------------------------------------------------------
 * Control

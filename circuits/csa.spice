@@ -74,9 +74,13 @@ XMgp  vgm   done_d vgf   vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0
 
 * Isolator
 * Two diode-connected p-channel devices back to back, in a well of their
-* own at vgf, let vgm track slow drifts of vgf after the gate opens.
-XMia  vgm   vgm    vgf   vgf  sky130_fd_pr__pfet_01v8 W=0.42 L=1    ad=0.12 as=0.12 pd=1.42  ps=1.42
-XMib  vgf   vgf    vgm   vgf  sky130_fd_pr__pfet_01v8 W=0.42 L=1    ad=0.12 as=0.12 pd=1.42  ps=1.42
+* own at vgf, hold vgm at vgf against the junction leakage of the gate's
+* drains (0.03, 0.3 and 0.01 mV at tt, ss and ff) and still keep the hold
+* for 13 ms, 15 s and 0.1 ms with the 40 fF of vgm. At L 1 they held
+* vgm 2.5 mV low at tt and lost it at ss; at L 0.15 they let go of the
+* coupling within 3 us at ff.
+XMia  vgm   vgm    vgf   vgf  sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMib  vgf   vgf    vgm   vgf  sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42  ps=1.42
 
 * Feedback gate coupling
 * Cgc against Cgf, Mf's gate and the switches sets the coupling fraction.
