@@ -33,14 +33,18 @@ except in the transistor gain deck.
      - What it gives the model
    * - small_signal.sp
      - Operating point with gm and Id of M1, Mf, the load and the replica
-       bias mirrors. An AC current into IN gives v(in), csa_out and vgf.
+       bias mirrors, with done high and Mf's gate held at vgf, and VTH the
+       pulse benches' step above the global reference. An AC current into
+       IN gives v(in), csa_out and Mf's gate.
        .noise at csa_out gives each device's integrated noise, five more
        runs at 50, 200 and 300 fF and at 0 and 1 nA give the transistor
        points, and .noise at vbp gives the spectrum of the load bias line.
    * - feedback.sp
      - Mf's current against the output step with the input held at its
-       baseline, once with vgf held and once with vgf following the output
-       by the coupling ratio.
+       baseline and its gate at vgf (DC). Then done rises and the output
+       ramps up and down in 100 ns each way, which gives the held gate, Mf's
+       current with that gate, and the feedback capacitance from the
+       difference of the two ramps' currents.
    * - discriminator.sp
      - The trip of VTH against csa_out at every code and at the middle
        code with the half unit on, found by bisection on operating points,
@@ -55,8 +59,11 @@ From the AC run, the node equation at IN,
 1 = s Ct v(in) + (g_f + s C_f)(v(in) - v(out)), is linear in Ct, g_f and
 C_f and is solved by least squares up to 100 MHz. The open loop is
 A(s) = A0 / (1 + s A0 / 2 pi GBW), with A0 from the lowest frequency and
-GBW from the magnitude of A times f over 1 to 20 MHz. vgf follows csa_out by a ratio k above a
-corner, taken where the magnitude of v(vgf)/v(out) falls to k/sqrt(2). The mismatch
+GBW from the magnitude of A times f over 1 to 20 MHz. Mf's held gate
+follows csa_out by a ratio k, taken over the same band. The bench stops if
+that ratio falls below k/sqrt(2) anywhere in the run, or if the held gate
+of feedback.sp rises over its first 10 mV by a ratio more than 15 % away
+from k. The mismatch
 slopes are read from the kit's global model file that the header
 includes, and every sigma is slope / sqrt(W L) for the device sizes found
 in the netlist. The kit's size factors on the threshold of nfet_01v8
@@ -68,22 +75,23 @@ in the netlist. The kit's size factors on the threshold of nfet_01v8
 2.1 Pulse response
 ------------------
 
-Three states, the input v_i, the output v_o and the gate shift g of Mf,
-follow a 10 ns charge Q:
+Two states, the input v_i and the output v_o, follow a 10 ns charge Q:
 
-- (Ct + C_f) dv_i/dt = -Q/10 ns + I_f - I_L + C_f dv_o/dt
+- (Ct + C_f(v_o - v_i)) dv_i/dt = -Q/10 ns + I_f - I_L + C_f(v_o - v_i) dv_o/dt
 - tau_A dv_o/dt = -A0 v_i - v_o, with tau_A = A0 / (2 pi GBW)
-- dg/dt = k dv_o/dt - (n UT / tau_g)(exp(g / n UT) - 1), with tau_g from
-  the coupling corner, because the replicas that hold vgf are diodes of
-  Mf's kind
 
 I_f is Mf's measured current at the step v_o - v_i, times
-exp(g / n UT) for its gate and exp(-v_i / UT) for its source, as in weak
-inversion. n UT is Id/gm of Mf at its operating point. The gain is the
-peak for 1,000 electrons, the return the time until csa_out stays within
-5 mV after 10,000 electrons, and tau_f the 1/e decay after 300 electrons.
-The coupled sweep of feedback.sp checks the gate law at a 0.2 V step, and
-the bench prints the difference as gate_law_error_pct.
+exp(g(v_o) / n UT) for its gate and exp(-v_i / UT) for its source, as in
+weak inversion. n UT is Id/gm of Mf at its operating point. After the
+search Mf's gate is held, so its shift g above vgf is the held curve of
+feedback.sp for the whole return, and at the baseline it is the step that
+the gate's opening leaves (gate_opening_mv). C_f follows the held curve of
+feedback.sp as well, because Mf's charge takes from Cf near the baseline
+and adds to it at larger steps. The gain is the peak for 1,000 electrons,
+the return the time until csa_out stays within 5 mV after 10,000
+electrons, and tau_f the 1/e decay after 300 electrons. The held sweep's
+current checks the gate law at a 0.2 V step, and the bench prints the
+difference as gate_law_error_pct.
 
 2.2 Noise
 ---------
@@ -125,8 +133,9 @@ the output through Z Y_in. Each device's integrated output noise at
      - the discriminator, DAC and buffer
      - at the output, fixed
 
-At another leakage, Mf's conductance is the slope of its held curve where
-its current equals the leakage. The noise in electrons is the integrated
+At another leakage, Mf's conductance is the slope of its curve with the
+gate at vgf where its current equals the leakage, plus k I_L / n UT from
+the held gate. The noise in electrons is the integrated
 output noise from 1 kHz to 1 GHz over the model's own gain at that
 detector capacitance.
 

@@ -17,8 +17,9 @@ import measure
 import pixel_model as model
 
 COPY = "xcopy"
-FIXTURE_INCLUDES = ["circuits/pixel.spice", "benches/pulse_fixture.spice"]
+FIXTURE_INCLUDES = ["circuits/pixel.spice", "benches/global_reference.spice", "benches/pulse_fixture.spice"]
 COPY_INCLUDES = ["benches/resistor_copy.spice"]
+SMALL_SIGNAL_INCLUDES = COPY_INCLUDES + ["benches/global_reference.spice"]
 MIRRORS = ("mf_replica", "load_replica", "feed_mirror", "core_mirror", "core_copy")
 C_DET = 100e-15
 LEAKAGE = 100e-12
@@ -44,12 +45,21 @@ def reference_devices():
     return [line for line in text.splitlines() if line.upper().startswith("XR")]
 
 
-def injection_capacitance():
+def fixture_parameter(name):
+    """A parameter of the pulse benches' fixture, so that the model decks share its value."""
     for line in (blocks.ROOT / "benches" / "pulse_fixture.spice").read_text().splitlines():
         words = line.split()
-        if len(words) >= 3 and words[0] == ".param" and words[1] == "cinj":
-            return blocks.spice_number(words[-1])
-    raise blocks.BlockError("pulse fixture has no cinj")
+        if len(words) >= 4 and words[0] == ".param" and words[1] == name and words[2] == "=":
+            return blocks.spice_number(words[3])
+    raise blocks.BlockError(f"the pulse fixture has no parameter {name}")
+
+
+def check_coupling(step, gate, coupling, span=10e-3, tolerance=0.15):
+    """The held gate's first rise against the AC run's coupling, which must agree."""
+    secant = (np.interp(span, step, gate) - np.interp(0.0, step, gate)) / span
+    if abs(secant / coupling - 1) > tolerance:
+        raise blocks.BlockError(f"Mf's held gate rises by {secant:.3f} of the step, "
+                                f"the AC run gives {coupling:.3f}")
 
 
 def feedback_terms(role, values, sigma, thermal_voltage):
@@ -88,7 +98,8 @@ def run_blocks(folder, header, netlist, temperature):
     gain_deck = blocks.compose("gain.sp", folder, header, netlist, FIXTURE_INCLUDES)
     transient = blocks.start(gain_deck)
 
-    small = blocks.compose("small_signal.sp", folder, header, netlist, COPY_INCLUDES,
+    small = blocks.compose("small_signal.sp", folder, header, netlist, SMALL_SIGNAL_INCLUDES,
+                           parameters={"vth_step": fixture_parameter("vth_step")},
                            probes=probes(csa, role["m1"] + role["mf"] + role["load"][:1])
                            + probes(bias, [role[name][0] for name in MIRRORS]))
     blocks.run(small)
@@ -100,24 +111,29 @@ def run_blocks(folder, header, netlist, temperature):
     feedback = blocks.compose("feedback.sp", folder, header, netlist, parameters={
         "vin": operating["v(in)"], "vout": operating["v(out)"], "vgf": operating["v(vgf)"],
         "vcasn": operating[f"v({COPY}.vcasn)"], "vcasp": operating[f"v({COPY}.vcasp)"],
-        "vbp": operating[f"v({COPY}.vbp)"], "coupling": fit["coupling"]})
+        "vbp": operating[f"v({COPY}.vbp)"]})
     discriminator = blocks.compose("discriminator.sp", folder, header, netlist, COPY_INCLUDES,
                                    parameters={"vbase": operating["v(out)"]},
                                    probes=probes(disc, role["pair_inp"][:1] + role["disc_load"][:1])
                                    + probes(dac, role["dac_unit"][1:]))
-    jobs = [(deck, *blocks.start(deck)) for deck in (feedback, discriminator)]
-    for deck, process, log in jobs:
-        blocks.finish(process, log, deck)
+    # One deck at a time beside the gain deck, so that the bench never runs
+    # more than two ngspice processes
+    blocks.run(feedback)
+    blocks.run(discriminator)
     values = blocks.read_printed(folder / "probes.txt")
 
     step, current = blocks.read_columns(folder / "feedback_static.data", 2)
-    coupled_step, coupled = blocks.read_columns(folder / "feedback_coupled.data", 2)
+    step, current = step[step >= 0], current[step >= 0]
+    held = blocks.held_sweep(*blocks.read_columns(folder / "feedback_held.data", 4))
+    held_step, gate, held_current, capacitance = held
+    check_coupling(held_step, gate, fit["coupling"])
     mf = role["mf"][0]
     amplifier = model.Amplifier(
         c_in=fit["c_node"] - C_DET, c_f=fit["c_f"], g_f=fit["g_f"], a0=fit["a0"], gbw=fit["gbw"],
-        coupling=fit["coupling"], coupling_corner=fit["coupling_corner"],
-        mf_slope=1 / ratio(values, csa, mf), step=step[step >= 0], current=current[step >= 0],
-        leakage=LEAKAGE, c_det=C_DET, c_inj=injection_capacitance(),
+        coupling=fit["coupling"],
+        mf_slope=1 / ratio(values, csa, mf), step=step, current=current,
+        gate=np.interp(step, held_step, gate), capacitance=np.interp(step, held_step, capacitance),
+        leakage=LEAKAGE, c_det=C_DET,
         thermal_voltage=model.BOLTZMANN * (temperature + 273.15) / model.ELECTRON)
 
     names = {"input": [f"{csa}.{d.name}" for d in role["m1"]],
@@ -167,7 +183,7 @@ def run_blocks(folder, header, netlist, temperature):
                         discriminator_model, mismatch, noise_points)
 
     blocks.finish(transient[0], transient[1], gain_deck)
-    return pixel, dict(noise_total=noise_total, coupled_step=coupled_step, coupled=coupled,
+    return pixel, dict(noise_total=noise_total, held_step=held_step, held_current=held_current,
                        fit=fit, operating=operating, values=values)
 
 
@@ -233,12 +249,14 @@ def main():
     errors = [model.noise_volts(amp, pixel.noise, c_det, leak) / volts - 1
               for c_det, leak, volts in pixel.noise_points]
     print(f"noise_points_worst_error_pct = {100 * max(errors, key=abs):.2f}")
-    # Mf's gate law against the sweep with vgf riding on the output
+    # Mf's gate law against its current with the gate held
     step = 0.2
-    held = np.interp(step, amp.step, amp.current)
-    coupled = np.interp(step, extra["coupled_step"], extra["coupled"])
-    law = np.exp(amp.coupling * step / amp.mf_slope)
-    print(f"gate_law_error_pct = {100 * (held * law / coupled - 1):.2f}")
+    law = amp.feedback_current(step, np.interp(step, amp.step, amp.gate))
+    held = np.interp(step, extra["held_step"], extra["held_current"])
+    print(f"gate_law_error_pct = {100 * (law / held - 1):.2f}")
+    print(f"gate_coupling = {amp.coupling:.4f}")
+    print(f"gate_opening_mv = {amp.opening() * 1e3:.3f}")
+    print(f"held_capacitance_ff = {np.interp(step, amp.step, amp.capacitance) * 1e15:.3f}")
     print(f"feedback_capacitance_ff = {amp.c_f * 1e15:.3f}")
     print(f"input_capacitance_ff = {amp.c_in * 1e15:.3f}")
     print(f"open_loop_gain = {amp.a0:.1f}")

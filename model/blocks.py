@@ -200,7 +200,7 @@ def read_complex(path, count):
 # ----------------------------------------------------------------------------
 
 def fit_amplifier(frequency, v_in, v_out, v_gate, top=1e8):
-    """Input node, feedback network, open loop and vgf coupling from one AC run.
+    """Input node, feedback network, open loop and Mf's gate coupling from one AC run.
 
     A unit current drives the input, so at each frequency
     1 = s Ct v_in + (g_f + s C_f)(v_in - v_out), which is linear in Ct, g_f
@@ -223,14 +223,58 @@ def fit_amplifier(frequency, v_in, v_out, v_gate, top=1e8):
         raise BlockError("AC run does not reach 1 to 20 MHz")
     gbw = float(np.median(np.abs(gain[band]) * frequency[band]))
 
+    # The model holds the coupling through the whole return, so it must
+    # not fade anywhere below the band.
     ratio = np.abs(v_gate / v_out)
     coupling = float(np.median(ratio[band]))
-    below = np.nonzero(ratio < coupling / np.sqrt(2))[0]
-    if len(below) == 0:
-        raise BlockError("vgf coupling has no corner in the AC run")
-    corner = float(frequency[below[-1]])
-    return dict(c_node=float(c_node), g_f=float(g_f), c_f=float(c_f), a0=a0, gbw=gbw,
-                coupling=coupling, coupling_corner=corner)
+    below = frequency < frequency[band][0]
+    faded = np.nonzero(below & (ratio < coupling / np.sqrt(2)))[0]
+    if len(faded):
+        raise BlockError(f"Mf's gate coupling fades below {frequency[faded[-1]]:.3g} Hz, "
+                         "so its gate is not held")
+    return dict(c_node=float(c_node), g_f=float(g_f), c_f=float(c_f), a0=a0, gbw=gbw, coupling=coupling)
+
+
+def held_sweep(time, step, gate, current, drift=1e-3):
+    """Mf's held gate, its current and the feedback capacitance along the output step.
+
+    The output ramps up and down at constant rates, so at each step the
+    current into the input is Mf's plus or minus the feedback network's
+    capacitance times the rate. The gate must come back to within drift of
+    where it started, or it was not held.
+    """
+    rising = np.nonzero(step > 0)[0]
+    if len(rising) == 0:
+        raise BlockError("the held sweep has no output ramp")
+    start, top = rising[0] - 1, int(np.argmax(step))
+    back = np.nonzero((np.arange(len(step)) > top) & (step <= 0))[0]
+    if start < 0 or top <= start + 1:
+        raise BlockError("the held sweep does not start at the baseline")
+    if len(back) == 0 or top + 1 >= back[0]:
+        raise BlockError("the held sweep does not come back to the baseline")
+    moved = gate[-1] - gate[start]
+    if abs(moved) > drift:
+        raise BlockError(f"Mf's held gate moved {moved * 1e3:.2f} mV over the held sweep")
+
+    up = slice(start, top + 1)
+    down = slice(back[0], top - 1, -1)
+    if np.any(np.diff(step[up]) <= 0) or np.any(np.diff(step[down]) <= 0):
+        raise BlockError("the held sweep's ramps are not monotonic")
+    rate_up = (step[top] - step[start]) / (time[top] - time[start])
+    rate_down = (step[top] - step[back[0]]) / (time[back[0]] - time[top])
+    ramp = step[up]
+    rising_current = current[up]
+    falling_current = np.interp(ramp, step[down], current[down])
+    capacitance = (rising_current - falling_current) / (rate_up + rate_down)
+    mean = (rate_down * rising_current + rate_up * falling_current) / (rate_up + rate_down)
+
+    # The corners of the ramps carry no rate, so the end points take their
+    # neighbours' values
+    for values in (capacitance, mean):
+        values[0], values[-1] = values[1], values[-2]
+    if np.any(capacitance <= 0):
+        raise BlockError(f"the held sweep gives a feedback capacitance of {capacitance.min():.3g} F")
+    return ramp, gate[up], mean, capacitance
 
 
 # ----------------------------------------------------------------------------
@@ -264,7 +308,7 @@ def term_of(name, names):
             return term
     if ".xbias." in name or name.startswith("r.xcopy.xrsc"):
         return "bias"
-    if ".xdisc." in name or ".xdac." in name or ".xload." in name or name.startswith("rline"):
+    if name.startswith("rline") or any(f".{block}." in name for block in ("xdisc", "xdac", "xload", "xref")):
         return "discriminator"
     if "dleak" in name:
         return "sensor"

@@ -22,25 +22,29 @@ FREQUENCIES = np.logspace(3, 9, 1201)
 
 @dataclass
 class Amplifier:
-    c_in: float            # input node without the sensor and the injection (F)
-    c_f: float             # feedback capacitance (F)
-    g_f: float             # Mf's conductance at the operating point (S)
-    a0: float              # open-loop gain
-    gbw: float             # open-loop gain-bandwidth (Hz)
-    coupling: float        # vgf over csa_out above the line's corner
-    coupling_corner: float # corner of that coupling (Hz)
-    mf_slope: float        # Mf's gate factor n UT (V)
-    step: np.ndarray       # output step of the Mf sweep (V)
-    current: np.ndarray    # Mf's current along it, gate held (A)
-    leakage: float         # leakage at the operating point (A)
-    c_det: float           # detector capacitance at the operating point (F)
-    thermal_voltage: float # kT/q at the corner (V)
-    c_inj: float = 0.0     # injection capacitor of the pulse benches (F)
+    c_in: float              # input node without the sensor (F)
+    c_f: float               # feedback capacitance, small signal (F)
+    g_f: float               # Mf's conductance at the operating point (S)
+    a0: float                # open-loop gain
+    gbw: float               # open-loop gain-bandwidth (Hz)
+    coupling: float          # Mf's held gate over csa_out, small signal
+    mf_slope: float          # Mf's gate factor n UT (V)
+    step: np.ndarray         # output step of the Mf sweep (V)
+    current: np.ndarray      # Mf's current along it, gate at vgf (A)
+    gate: np.ndarray         # Mf's held gate above vgf along it (V)
+    capacitance: np.ndarray  # feedback capacitance along it, gate held (F)
+    leakage: float           # leakage at the operating point (A)
+    c_det: float             # detector capacitance at the operating point (F)
+    thermal_voltage: float   # kT/q at the corner (V)
 
     def feedback_current(self, drop, gate=0.0, source=0.0):
         """Mf's current for an output step, with its gate and source moved (weak inversion)."""
         return (np.interp(drop, self.step, self.current) * np.exp(gate / self.mf_slope)
                 * np.exp(-source / self.thermal_voltage))
+
+    def opening(self):
+        """Mf's held gate above vgf at the baseline, the step that the gate's opening leaves (V)."""
+        return float(np.interp(0.0, self.step, self.gate))
 
     def saturation_current(self):
         return float(self.current[-1])
@@ -124,30 +128,32 @@ def integrate(frequency, density, band=BAND):
 def pulse(amp, electrons, c_det=None, scale=1.0, span=3e-6, step=0.5e-9):
     """csa_out above its baseline after a 10 ns charge, from the large-signal loop.
 
-    Mf's current follows its measured curve, and its gate rides on the
-    output through the coupling, which fades below the vgf line's corner.
-    The replicas that hold vgf are diodes of Mf's own kind, so they pull a
-    raised vgf back by exp(g / n UT) - 1 of their current. scale multiplies
-    Mf's current, as a threshold shift of Mf does.
+    Mf's current follows its measured curve. Its gate is held on its own
+    charge once the search is done and rides on the output through Cgc, so
+    it follows its measured held curve for the whole return, starting from
+    the step that the gate's opening leaves. The feedback capacitance
+    follows its held curve too, because Mf's charge takes from Cf near the
+    baseline and adds to it once the step is a few tens of mV. scale
+    multiplies Mf's current, as a threshold shift of Mf does.
     """
     c_det = amp.c_det if c_det is None else c_det
-    c_node = amp.c_in + c_det + amp.c_inj
+    c_node = amp.c_in + c_det
     tau_open = amp.a0 / (2 * np.pi * amp.gbw)
-    tau_gate = 1 / (2 * np.pi * amp.coupling_corner)
     charge_rate = electrons * ELECTRON / PULSE_WIDTH
-    rest = amp.feedback_current(0.0)
+    rest = amp.feedback_current(0.0, amp.opening())
 
     def rates(t, state):
-        v_in, v_out, gate = state
+        v_in, v_out = state
         source = charge_rate if t < PULSE_WIDTH else 0.0
         d_out = (-amp.a0 * v_in - v_out) / tau_open
+        gate = np.interp(v_out, amp.step, amp.gate)
+        c_f = np.interp(v_out - v_in, amp.step, amp.capacitance)
         feedback = scale * amp.feedback_current(v_out - v_in, gate, v_in) - scale * rest
-        d_in = (-source + feedback + amp.c_f * d_out) / (c_node + amp.c_f)
-        d_gate = amp.coupling * d_out - amp.mf_slope / tau_gate * np.expm1(gate / amp.mf_slope)
-        return [d_in, d_out, d_gate]
+        d_in = (-source + feedback + c_f * d_out) / (c_node + c_f)
+        return [d_in, d_out]
 
     time = np.arange(0, span, step)
-    solution = solve_ivp(rates, (0, span), [0.0, 0.0, 0.0], t_eval=time, method="LSODA",
+    solution = solve_ivp(rates, (0, span), [0.0, 0.0], t_eval=time, method="LSODA",
                          max_step=2e-9, rtol=1e-6, atol=1e-9)
     if not solution.success:
         raise RuntimeError(f"pulse of {electrons} electrons: {solution.message}")
@@ -192,10 +198,14 @@ def falling_slope(amp, electrons, level, **options):
 # ----------------------------------------------------------------------------
 
 def feedback_point(amp, leakage):
-    """Mf's conductance and its shot-noise current at another leakage (weak inversion)."""
+    """Mf's conductance and its shot-noise current at another leakage (weak inversion).
+
+    The held gate rides on the output, so the conductance adds the gate's
+    share, the coupling times I / n UT, to the slope of the curve.
+    """
     slope = np.gradient(amp.current, amp.step)
     drop = np.interp(leakage, amp.current, amp.step)
-    g_f = float(np.interp(drop, amp.step, slope))
+    g_f = float(np.interp(drop, amp.step, slope)) + amp.coupling * leakage / amp.mf_slope
     saturation = amp.saturation_current()
     # forward plus reverse current of the channel, 2 Isat - I in weak inversion
     return g_f, 2 * saturation - leakage

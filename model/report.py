@@ -32,7 +32,8 @@ def load(path):
         raise SystemExit(f"{path}: missing, run the model bench first")
     record = json.loads(path.read_text())
     amp = dict(record["amplifier"])
-    amp["step"], amp["current"] = np.array(amp["step"]), np.array(amp["current"])
+    for name in ("step", "current", "gate", "capacitance"):
+        amp[name] = np.array(amp[name])
     disc = dict(record["discriminator"])
     disc["trips"] = np.array(disc["trips"])
     return model.Pixel(record["corner"], record["temperature"], model.Amplifier(**amp),

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.special import exp1
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -19,12 +20,15 @@ import pixel_model as model
 ELECTRON = model.ELECTRON
 
 
-def amplifier(c_f=8e-15, g_f=40e-9, a0=1e6, gbw=1e12, coupling=0.0, current=None):
+def amplifier(c_f=8e-15, g_f=40e-9, a0=1e6, gbw=1e12, coupling=0.0, current=None, gate=None,
+              capacitance=None):
     step = np.linspace(-0.02, 0.9, 461)
     current = g_f * step if current is None else current(step)
+    gate = coupling * step if gate is None else gate(step)
+    capacitance = c_f + 0 * step if capacitance is None else capacitance(step)
     return model.Amplifier(c_in=60e-15, c_f=c_f, g_f=g_f, a0=a0, gbw=gbw, coupling=coupling,
-                           coupling_corner=400e3, mf_slope=0.035, step=step, current=current,
-                           leakage=0.0, c_det=100e-15, thermal_voltage=0.0257)
+                           mf_slope=0.035, step=step, current=current, gate=gate,
+                           capacitance=capacitance, leakage=0.0, c_det=100e-15, thermal_voltage=0.0257)
 
 
 # ----------------------------------------------------------------------------
@@ -68,7 +72,8 @@ def test_noise_devices_and_terms():
     assert sums["feedback"] == pytest.approx((1e-6, 0.0))
     assert sums["bias"][1] == pytest.approx(9e-8)
     assert sums["sensor"][0] == pytest.approx(1.7e-4 ** 2)
-    assert "discriminator" in sums
+    # the discriminator's pair and the threshold's global reference
+    assert sums["discriminator"] == pytest.approx((1e-8 + 3e-8, 1e-8))
 
 
 def test_noise_devices_missing_fails(tmp_path):
@@ -92,6 +97,28 @@ def test_complex_table_missing_garbled_or_short_fails(tmp_path):
         blocks.read_complex(CASES / "model_complex_garbled.data", 1)
     with pytest.raises(blocks.BlockError):
         blocks.read_complex(CASES / "model_complex.data", 2)
+
+
+def test_held_sweep_separates_current_and_capacitance():
+    # rising at 2 V/us and falling at 4 V/us around I = 1 nA + 40 nS step,
+    # C = 5 fF + 2 fF/V step and a gate of -1 mV + 0.25 step
+    ramp, gate, current, capacitance = blocks.held_sweep(*blocks.read_columns(CASES / "model_held.data", 4))
+    assert ramp.tolist() == [0.0, 0.05, 0.1, 0.15, 0.2]
+    assert gate == pytest.approx([-1e-3, 0.0115, 0.024, 0.0365, 0.049])
+    assert capacitance == pytest.approx([5.1e-15, 5.1e-15, 5.2e-15, 5.3e-15, 5.3e-15])
+    assert current == pytest.approx([3e-9, 3e-9, 5e-9, 7e-9, 7e-9])
+
+
+def test_held_sweep_that_drifts_swaps_or_never_returns_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.held_sweep(*blocks.read_columns(CASES / "model_held_drift.data", 4))
+    time, step, gate, current = blocks.read_columns(CASES / "model_held.data", 4)
+    with pytest.raises(blocks.BlockError):
+        blocks.held_sweep(time[:-3], step[:-3], gate[:-3], current[:-3])
+    with pytest.raises(blocks.BlockError):
+        blocks.held_sweep(time, 0 * step, gate, current)
+    with pytest.raises(blocks.BlockError):
+        blocks.held_sweep(time, step, gate, -current)
 
 
 def test_trips_in_order():
@@ -144,14 +171,16 @@ def test_kit_slopes_and_pelgrom(tmp_path):
 # AC fit
 # ----------------------------------------------------------------------------
 
-def synthetic_ac(c_node=165e-15, g_f=44e-9, c_f=6e-15, a0=1800, gbw=190e6, coupling=0.19, corner=400e3):
+def synthetic_ac(c_node=165e-15, g_f=44e-9, c_f=6e-15, a0=1800, gbw=190e6, coupling=0.29, corner=None):
     frequency = np.logspace(3, 9, 121)
     s = 2j * np.pi * frequency
     gain = a0 / (1 + s * a0 / (2 * np.pi * gbw))
     y_f = g_f + s * c_f
     v_out = -1 / (y_f + (s * c_node + y_f) / gain)
     v_in = -v_out / gain
-    ratio = coupling * (s / (2 * np.pi * corner)) / (1 + s / (2 * np.pi * corner))
+    ratio = coupling * np.ones_like(s)
+    if corner is not None:
+        ratio = ratio * (s / (2 * np.pi * corner)) / (1 + s / (2 * np.pi * corner))
     return frequency, v_in, v_out, ratio * v_out
 
 
@@ -162,14 +191,43 @@ def test_fit_recovers_known_amplifier():
     assert fit["c_f"] == pytest.approx(6e-15, rel=0.01)
     assert fit["a0"] == pytest.approx(1800, rel=0.01)
     assert fit["gbw"] == pytest.approx(190e6, rel=0.02)
-    assert fit["coupling"] == pytest.approx(0.19, rel=0.02)
-    assert fit["coupling_corner"] == pytest.approx(400e3, rel=0.15)
+    assert fit["coupling"] == pytest.approx(0.29, rel=0.01)
+
+
+def test_fit_refuses_a_gate_coupling_that_fades():
+    # a gate joined to vgf, whose diodes pull it back above 400 kHz
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_amplifier(*synthetic_ac(corner=400e3))
 
 
 def test_fit_refuses_a_negative_feedback_capacitor():
     frequency, v_in, v_out, v_gate = synthetic_ac()
     with pytest.raises(blocks.BlockError):
         blocks.fit_amplifier(frequency, v_in, -v_out, v_gate)
+
+
+# ----------------------------------------------------------------------------
+# Model bench checks
+# ----------------------------------------------------------------------------
+
+import bench
+
+
+def test_held_gate_against_the_ac_coupling():
+    step = np.linspace(0, 0.9, 451)
+    bench.check_coupling(step, -1e-3 + 0.29 * step, 0.3)
+    with pytest.raises(blocks.BlockError):
+        bench.check_coupling(step, -1e-3 + 0 * step, 0.3)
+    with pytest.raises(blocks.BlockError):
+        bench.check_coupling(step, -1e-3 + 0.6 * step, 0.3)
+    with pytest.raises(blocks.BlockError):
+        bench.check_coupling(step, -1e-3 - 0.29 * step, 0.3)
+
+
+def test_fixture_parameter():
+    assert bench.fixture_parameter("vth_step") == pytest.approx(28e-3)
+    with pytest.raises(blocks.BlockError):
+        bench.fixture_parameter("cinj")
 
 
 # ----------------------------------------------------------------------------
@@ -181,6 +239,16 @@ def test_ideal_integrator_gain_is_charge_over_cf():
     gain = model.gain_mv_per_ke(amp)
     assert gain == pytest.approx(1000 * ELECTRON / 8e-15 * 1e3, rel=0.01)
     assert gain > 0
+
+
+def test_feedback_capacitance_that_grows_with_the_step_compresses():
+    # Q = C0 V + C1 V^2 / 2 on an ideal integrator
+    amp = amplifier(current=lambda step: 0 * step, capacitance=lambda step: 8e-15 + 8e-15 * step)
+    charge = 10000 * ELECTRON
+    expected = (np.sqrt(8e-15 ** 2 + 2 * 8e-15 * charge) - 8e-15) / 8e-15
+    _, out = model.pulse(amp, 10000)
+    assert out.max() == pytest.approx(expected, rel=0.005)
+    assert expected < 0.95 * charge / 8e-15
 
 
 def test_linear_feedback_decays_with_cf_over_gf():
@@ -200,6 +268,35 @@ def test_gate_coupling_speeds_the_return():
     plain = amplifier(current=saturating)
     coupled = amplifier(current=saturating, coupling=0.2)
     assert model.return_us(coupled) < model.return_us(plain)
+
+
+def test_held_gate_return_is_the_exponential_integral():
+    # C_f dv/dt = -G v exp(k v / n UT) from V0 to 5 mV takes
+    # (C_f / G) (E1(a 5 mV) - E1(a V0)) with a = k / n UT, when the gate
+    # keeps its coupling for the whole return
+    amp = amplifier(g_f=10e-9, coupling=0.25)
+    top = 10000 * ELECTRON / 8e-15
+    a = 0.25 / 0.035
+    expected = 8e-15 / 10e-9 * (exp1(a * 5e-3) - exp1(a * top)) * 1e6
+    assert model.return_us(amp) == pytest.approx(expected, rel=0.01)
+    assert expected < 0.8 * 8e-15 / 10e-9 * np.log(top / 5e-3) * 1e6
+
+
+def test_held_gate_adds_its_share_of_the_rest_current():
+    # G + k I / n UT around a rest current I
+    amp = amplifier(current=lambda step: 1e-9 + 40e-9 * step, coupling=0.25)
+    expected = 8e-15 / (40e-9 + 0.25 * 1e-9 / 0.035) * 1e9
+    assert model.decay_ns(amp, 30) == pytest.approx(expected, rel=0.02)
+    g_f, _ = model.feedback_point(amp, 1e-9)
+    assert g_f == pytest.approx(40e-9 + 0.25 * 1e-9 / 0.035, rel=1e-3)
+    g_f, _ = model.feedback_point(amplifier(current=lambda step: 1e-9 + 40e-9 * step), 1e-9)
+    assert g_f == pytest.approx(40e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("opening, factor", [(-0.035 * np.log(2), 2.0), (0.035 * np.log(2), 0.5)])
+def test_opening_step_of_the_gate_scales_the_decay(opening, factor):
+    amp = amplifier(gate=lambda step: opening + 0 * step)
+    assert model.decay_ns(amp, 30) == pytest.approx(factor * 8e-15 / 40e-9 * 1e9, rel=0.03)
 
 
 # ----------------------------------------------------------------------------

@@ -15,7 +15,7 @@ Iqa    qm      0       PWL(0 0
 * ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------
-.option method=gear
+.option method=gear reltol=1e-4
 .save v(out) i(vamm)
 
 .control

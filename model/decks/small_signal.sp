@@ -21,8 +21,10 @@ Iref    vdd   ibias 1u
 Vclock  clk   0     0
 Vreset  rst   0     0
 
-* threshold line at a fixed level
-Vthreshold vth_src 0 0.45
+* threshold line, the step above the global reference as in the pulse benches
+Vref_supply vref_supply 0 {vdd}
+Xref       vref    vref_supply 0 global_reference
+Vthreshold vth_src vref {vth_step}
 Rline      vth_src vth 2k
 Cline      vth     0   0.5p
 
@@ -44,6 +46,14 @@ Isignal 0 in dc 0 ac 1
 * ----------------------------------------------------------------------------
 Xcopy in out out vth ibias clk rst vdd vgf vdd 0 pixel_resistor
 
+* Held feedback gate
+* With done high only the junctions' gmin and the isolator's sub-femtoampere
+* current set Mf's gate, and the operating point puts it 0.1 to 0.2 V below
+* vgf at tt and ss, which no bench reaches after the gate's opening. The
+* inductor pins the gate to vgf at DC, as the hold leaves it, and is open
+* across the AC and noise band, where it adds no noise.
+Lhold   vgf   xcopy.xcsa.vgm  1e12
+
 * ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------
@@ -64,7 +74,7 @@ setplot noise2
 print all > noise_terms.txt
 
 ac dec 20 1k 1G
-wrdata transfer.data v(in) v(out) v(vgf)
+wrdata transfer.data v(in) v(out) v(xcopy.xcsa.vgm)
 
 * Noise at other sensors, for the model's predictions. Each noise run adds
 * a spectrum plot and an integrated one, numbered on from noise1 and noise2.

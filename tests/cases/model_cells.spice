@@ -1,8 +1,10 @@
 * cells for the model's netlist reader
-.subckt csa in drain out rst vgf vcasn vcasp vbp vdd vss
+.subckt csa in drain out rst done vgf vcasn vcasp vbp vdd vss
 X0 n2 vbp vdd vdd sky130_fd_pr__pfet_01v8 ad=0.14 pd=1.28 as=0.14 ps=1.28 w=1 l=2
 X1 n2 vbp vdd vdd sky130_fd_pr__pfet_01v8 ad=0.14 pd=1.28 as=0.14 ps=1.28 w=1 l=2
-X3 in vgf out vss sky130_fd_pr__nfet_01v8 ad=1.86 pd=7.83 as=1.86 ps=7.83 w=3.36 l=0.5
+X3 in vgm out vss sky130_fd_pr__nfet_01v8 ad=1.86 pd=7.83 as=1.86 ps=7.83 w=3.36 l=0.5
+X20 vgm done_n vgf vss sky130_fd_pr__nfet_01v8 ad=0.12 pd=1.42 as=0.12 ps=1.42 w=0.42 l=0.15
+X22 vgm vgm vgf vgf sky130_fd_pr__pfet_01v8 ad=0.12 pd=1.42 as=0.12 ps=1.42 w=0.42 l=1
 X4 n1 in vss vss sky130_fd_pr__nfet_01v8 ad=2.28 pd=16.57 as=2.28 ps=16.57 w=8 l=1
 X14 mid rst in vss sky130_fd_pr__nfet_01v8 ad=0.4 pd=2.64 as=0.4 ps=2.64 w=0.84 l=0.15
 X9 mid out sky130_fd_pr__cap_mim_m3_1 l=2.63 w=2.63
