@@ -1,15 +1,15 @@
 feedback device against the mean of its replicas
 * ============================================================================
-* feedback_match.sp         Mf's current against its eight replicas
+* feedback_match.sp         Mf's current against its ten replicas
 * ============================================================================
 
 * ----------------------------------------------------------------------------
 * Force
 * ----------------------------------------------------------------------------
 
-* Eight replicas carry 1 nA each, near the saturation current that they
+* Ten replicas carry 1 nA each, near the saturation current that they
 * hand to Mf, and Mf sits at their gate with 10 mV across it.
-Iref   0       gate    8n
+Iref   0       gate    10n
 Vdrain drain   0       10m
 
 * ----------------------------------------------------------------------------
@@ -25,6 +25,8 @@ XMr4   gate  gate 0 0 sky130_fd_pr__nfet_01v8 W=3.36 L=0.5 ad=0.97 as=0.97 pd=7.
 XMr5   gate  gate 0 0 sky130_fd_pr__nfet_01v8 W=3.36 L=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3
 XMr6   gate  gate 0 0 sky130_fd_pr__nfet_01v8 W=3.36 L=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3
 XMr7   gate  gate 0 0 sky130_fd_pr__nfet_01v8 W=3.36 L=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMr8   gate  gate 0 0 sky130_fd_pr__nfet_01v8 W=3.36 L=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMr9   gate  gate 0 0 sky130_fd_pr__nfet_01v8 W=3.36 L=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3
 
 * ----------------------------------------------------------------------------
 * Control

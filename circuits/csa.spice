@@ -37,9 +37,9 @@ XCfb  mid   in    sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
 
 * Feedback transistor
 * Mf runs in deep weak inversion, where its threshold mismatch enters
-* tau_f as exp(dVth/nUT). Against the mean of its eight replicas it keeps
-* a sigma of ln I of 0.095 at W 3.36, against 0.46 at W 0.42 (120 samples
-* at tt). L 0.5 keeps the device out of the kit's long-channel bins,
+* tau_f as exp(dVth/nUT). Against the mean of its ten replicas it keeps
+* a sigma of ln I of about 0.1 at W 3.36, against 0.46 at W 0.42 (120
+* samples at tt). L 0.5 keeps the device out of the kit's long-channel bins,
 * whose charge at L 1 and more raised the small-signal gain and broke
 * linearity.
 XMf   out   vgm   in    vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3

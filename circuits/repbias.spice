@@ -116,10 +116,10 @@ XNbt9 vbt     vbt     vss     vss  sky130_fd_pr__nfet_01v8 W=1    L=4    ad=0.29
 * PTAT reference
 * ----------------------------------------------------------------------------
 * Both NMOS sides run in weak inversion with bulk at vss, so sc settles at
-* UT ln 6 and the current is UT ln 6 f Cref. The density ratio of 6 sets
-* tau_f, because Cref stays a whole number of MIM units. W 2 L 1 keeps the
-* gate load on ng small; larger devices left the reference settling for
-* 5 us after the supply ramp, past the start-up limit.
+* UT ln 8 and the current is UT ln 8 f Cref. W 2 L 1 keeps the gate load
+* on ng small; larger devices left the reference settling for 5 us after
+* the supply ramp, past the start-up limit. A density ratio of 6 cut the
+* current by 14 % and took vgf past 4 us.
 XNa   ng      ng      vss     vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNb0  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNb1  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -127,6 +127,8 @@ XNb2  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58
 XNb3  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNb4  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNb5  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNb6  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNb7  vp      ng      sc      vss  sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPa0  vp      vp      vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPa1  vp      vp      vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPb0  ng      vp      vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -145,10 +147,12 @@ XCsh6  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
 XCsh7  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
 
 * Start-up
-* The sense device pulls ks low once ng carries current; at twice Na's
-* width it outpulls the 17 to 24 nA load at every corner. With ng at vss the
+* The sense device pulls ks low once ng carries current; at one and a half
+* times Na's width it outpulls the 17 to 24 nA load at every corner (ks
+* ends at 25 to 34 mV). A wider one turns the injector off while the core
+* is still growing and slows the reference. With ng at vss the
 * injector pulls vp down and lifts ng, which leaves the zero-current state.
-XSs   ks      ng      vss     vss  sky130_fd_pr__nfet_01v8 W=4    L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSs   ks      ng      vss     vss  sky130_fd_pr__nfet_01v8 W=3    L=1    ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSl   ks      vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=0.5  L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSi   vp      ks      ng      vss  sky130_fd_pr__nfet_01v8 W=0.42 L=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -170,10 +174,13 @@ XM1r  n1r     inr     vss     vss  sky130_fd_pr__nfet_01v8 W=2.67 L=1    ad=0.77
 * ----------------------------------------------------------------------------
 * Feedback gate replica
 * ----------------------------------------------------------------------------
-* Half the reference current feeds eight copies of Mf with their sources at
+* Half the reference current feeds ten copies of Mf with their sources at
 * inr, so each carries the saturation current that Mf sees at the baseline.
+* The count sets tau_f, because Cref stays a whole number of MIM units,
+* and centres it in the window of the held gate (shortest tau_f near
+* 155 ns, return near 6 tau_f).
 * The copies have Mf's own size. Their mean has a threshold sigma of
-* 1.2 mV, and Mf against it a sigma of ln I of 0.095 (120 samples at tt).
+* about 1 mV, and Mf against it a sigma of ln I of about 0.1.
 XPf   vgf     vp      vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=4    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfr0 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
 XMfr1 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
@@ -183,6 +190,8 @@ XMfr4 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97
 XMfr5 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
 XMfr6 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
 XMfr7 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
+XMfr8 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
+XMfr9 vgf     vgf     inr     vss  sky130_fd_pr__nfet_01v8 W=3.36 L=0.5  ad=0.97 as=0.97 pd=7.3  ps=7.3
 
 * Feedback gate start-up
 * During the supply ramp inr still sits low, so the replicas pull vgf far
