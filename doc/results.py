@@ -24,6 +24,9 @@ GROUPS = [
     ("Pulse rows over mismatch", "The table below gives the pulse rows over the same ten samples, "
      "from the pulse_mismatch bench.",
      ["feedback_time_constant_mismatch", "return_mismatch", "gain_mismatch", "linearity_mismatch"]),
+    ("Bench accuracy and pulse train", "The table below gives the convergence of the transient "
+     "setting against a tight reference, and the rows of a 1 Mcps pulse train on one pixel.",
+     ["convergence", "train_count", "train_baseline", "train_tau"]),
     ("Model and search logic", "The table below gives the model's agreement with the transistors "
      "and the rows of the search logic, whose benches run once.",
      ["model_gain", "logic_bench", "logic_reset", "logic_routing", "logic_setup", "logic_hold"]),
