@@ -32,12 +32,14 @@ CSA = {
     "Mrm":  ("nfet_01v8",     0.84, 0.15, 1,       ("mid",    "rst_n",  "mid",    "vss")),
     "Min":  ("nfet_01v8",     0.42, 0.15, 1,       ("rst_n",  "rst",    "vss",    "vss")),
     "Mip":  ("pfet_01v8",     0.84, 0.15, 1,       ("rst_n",  "rst",    "vdd",    "vdd")),
-    "Mdn":  ("nfet_01v8",     0.42, 0.15, 1,       ("done_n", "done",   "vss",    "vss")),
-    "Mdp":  ("pfet_01v8",     0.42, 0.15, 1,       ("done_n", "done",   "vdd",    "vdd")),
+    "Mdn":  ("nfet_01v8",     0.42, 4,    1,       ("done_n", "done",   "vss",    "vss")),
+    "Mdp":  ("pfet_01v8",     0.42, 4,    1,       ("done_n", "done",   "vdd",    "vdd")),
+    "Men":  ("nfet_01v8",     0.42, 4,    1,       ("done_d", "done_n", "vss",    "vss")),
+    "Mep":  ("pfet_01v8",     0.42, 4,    1,       ("done_d", "done_n", "vdd",    "vdd")),
     "Mgn":  ("nfet_01v8",     0.42, 0.15, 1,       ("vgm",    "done_n", "vgf",    "vss")),
-    "Mgp":  ("pfet_01v8",     0.42, 0.15, 1,       ("vgm",    "done",   "vgf",    "vdd")),
-    "Mia":  ("pfet_01v8",     0.42, 1,    1,       ("vgm",    "vgm",    "vgf",    "vgf")),
-    "Mib":  ("pfet_01v8",     0.42, 1,    1,       ("vgf",    "vgf",    "vgm",    "vgf")),
+    "Mgp":  ("pfet_01v8",     0.42, 0.15, 1,       ("vgm",    "done_d", "vgf",    "vdd")),
+    "Mia":  ("pfet_01v8",     0.42, 0.25, 1,       ("vgm",    "vgm",    "vgf",    "vgf")),
+    "Mib":  ("pfet_01v8",     0.42, 0.25, 1,       ("vgf",    "vgf",    "vgm",    "vgf")),
 }
 
 # MIM plates: W, L, top plate, bottom plate
@@ -123,25 +125,31 @@ DISC = {
 # and to rst_n small and equal. Mf stands 1 um clear of Mra, away from the
 # reset lines, and faces Cfb with its in side. vgm holds its charge
 # through the isolator, so it runs between two vss tracks from Mf's gate
-# to the gate devices above Cgc and Cgf. done and done_n sit next to the
-# top row, so that their gate wires beside vgm are short. Mgp's gate wire
-# reaches one track further than Mgn's, and Mgp keeps its contacts further
-# from its gate, which leaves vgm equally coupled to done and done_n. The
+# to the isolator, and vgf takes the next track up with a vss track above
+# it as well. The two long inverters stand between Mgp and Mgn, so that no
+# done line crosses a vgm or vgf wire, at the cost of longer vgm and vgf
+# tracks, and Mep and Men face the switches with their supply contacts.
+# done_n falls first, while Mgp still joins vgm to vgf, so the charge it
+# couples is shared with vgf. done_d rises after Mgp has opened and its
+# charge stays on vgm, where it weighs about two and a half times as much.
+# Mgp's gate wire therefore reaches two tracks further than Mgn's, and
+# Mgp keeps its contacts further from its gate as a fine trim, so that the
+# two steps cancel. done runs between them, clear of vgm and vgf. The
 # isolator has a well of its own at vgf, tied through Mia's source.
 CSA_PLAN = {
     "bottom":   [("vss", ["M2~", "M1", "Min", "Mrd", "Mrb", "Mrm", "Mra", "+1", "Mf~"])],
-    "top":      [("vdd", ["Mip", "+0.1", "M3", "+0.1", "M4a+M4b+M4c+M4d+M4e+M4f", "Mgp~", "Mdp"]),
-                 ("vss", ["Mdn~", "Mgn"]),
+    "top":      [("vdd", ["Mip", "+0.1", "M3", "+0.1", "M4a+M4b+M4c+M4d+M4e+M4f", "Mgp~", "Mep", "Mdp"]),
+                 ("vss", ["Mdn~", "Men~", "Mgn"]),
                  ("vgf", ["Mia~", "Mib"])],
     "nets_n":   ["in", "mid", "n1/out", "vcasn", "rst", "rst_n"],
-    "nets_mid": ["drain/vss", "vgm"],
-    "nets_p":   ["vcasp", "n2", "vbp", "done/rst_n", "done_n/rst", "vgf"],
-    "shields":  {"mid": "vss", "vgm": "vss"},
+    "nets_mid": ["drain/vss", "vgm", "vgf"],
+    "nets_p":   ["vcasp", "n2", "vbp/done_d", "done/rst_n", "done_n/rst"],
+    "shields":  {"mid": "vss", "vgm": "vss", "vgf": "vss"},
     "right":    [],
     "ties":     ["Min", "Mdn", "Mia"],
     "caps":     ["Cfb", "Cfa", "Cgc", "Cgf"],
     "pair":     ("Cfb", "Cfa"),
-    "spread":   {"Mf": 250, "Mrd": 250, "Mrb": 250, "Mrm": 250, "Mra": 250, "Mgn": 250, "Mgp": 450},
+    "spread":   {"Mf": 250, "Mrd": 250, "Mrb": 250, "Mrm": 250, "Mra": 250, "Mgn": 250, "Mgp": 510},
     "short":    ["Mf"],
 }
 
