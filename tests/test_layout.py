@@ -90,6 +90,9 @@ def test_drawn_tables_match_the_netlist():
 
 @pytest.mark.parametrize("change, name", [
     (lambda t: t["CSA"].update(Mgn=("nfet_01v8", 0.42, 0.15, 1, ("vgm", "done", "vgf", "vss"))), "Mgn"),
+    (lambda t: t["CSA"].update(Mgp=("pfet_01v8", 0.42, 0.15, 1, ("vgm", "done", "vgf", "vdd"))), "Mgp"),
+    (lambda t: t["CSA"].update(Mdn=("nfet_01v8", 0.42, 0.15, 1, ("done_n", "done", "vss", "vss"))), "Mdn"),
+    (lambda t: t["CSA"].pop("Men"), "Men"),
     (lambda t: t["CSA"].update(Mf=("nfet_01v8", 0.42, 0.5, 1, ("out", "vgm", "in", "vss"))), "Mf"),
     (lambda t: t["CSA"].update(Mia=("pfet_01v8", 0.42, 1, 1, ("vgm", "vgm", "vgf", "vdd"))), "Mia"),
     (lambda t: t["CSA_CAPS"].update(Cgf=(3, 3, "vgm", "vss")), "Cgf"),
@@ -152,11 +155,11 @@ def probe(**plan):
                           capture_output=True, text=True)
 
 
-def test_mid_and_vgm_have_a_guard_on_each_side():
+def test_mid_vgm_and_vgf_have_a_guard_on_each_side():
     run = probe()
     assert run.returncode == 0, run.stderr
     drawn = json.loads(run.stdout)
-    for target in ("mid", "vgm"):
+    for target in ("mid", "vgm", "vgf"):
         y = drawn["tracks"][target]
         start, end = drawn["spans"][target]
         guards = [shield for shield in drawn["shields"] if shield[2] == target]
