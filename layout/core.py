@@ -149,7 +149,7 @@ CSA_PLAN = {
     "ties":     ["Min", "Mdn", "Mia"],
     "caps":     ["Cfb", "Cfa", "Cgc", "Cgf"],
     "pair":     ("Cfb", "Cfa"),
-    "spread":   {"Mf": 250, "Mrd": 250, "Mrb": 250, "Mrm": 250, "Mra": 250, "Mgn": 250, "Mgp": 510},
+    "spread":   {"Mf": 250, "Mrd": 250, "Mrb": 250, "Mrm": 250, "Mra": 250, "Mgn": 250, "Mgp": 650},
     "short":    ["Mf"],
 }
 
