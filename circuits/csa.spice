@@ -63,8 +63,9 @@ XMip  rst_n rst   vdd   vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.
 * and then keeps its charge, so Cgc lifts Mf's gate by about a quarter of
 * each output step for the whole return instead of decaying through the
 * replicas' diodes. The two long inverters slow both gate edges to let
-* most of the switches' channel charge flow back to vgf, which keeps the
-* opening step on vgm under 1 mV; with fast edges it was 1 to 3 mV.
+* most of the switches' channel charge flow back to vgf. The opening step
+* on vgm is then about 1 mV on the schematic and 0.3 mV or less drawn;
+* with fast edges it was 1 to 3 mV.
 XMdn  done_n done   vss   vss  sky130_fd_pr__nfet_01v8 W=0.42 L=4    ad=0.12 as=0.12 pd=1.42  ps=1.42
 XMdp  done_n done   vdd   vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=4    ad=0.12 as=0.12 pd=1.42  ps=1.42
 XMen  done_d done_n vss   vss  sky130_fd_pr__nfet_01v8 W=0.42 L=4    ad=0.12 as=0.12 pd=1.42  ps=1.42
