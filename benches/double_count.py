@@ -126,7 +126,7 @@ Cinj    charge inj 10f
 Vq      in inj 0
 
 Xcopy   in out out vth ibias clk rst vdd vgf vdd 0 pixel_resistor
-Lhold   vgf xcopy.xcsa.vgm 1e12
+Rhold   vgf xcopy.xcsa.vgm 1g noisy=0
 
 .control
 set num_threads=1

@@ -63,7 +63,7 @@ Vq      in_b inj 0
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-Xclocked in_a out_a vth_a ibias_a clk one zero zero zero zero zero rst one hit_a vdd 0 pixel
+Xclocked in_a out_a vth_a ibias_a clk one zero zero zero zero zero rst zero hit_a vdd 0 pixel
 Xload_a  hit_a 0 0 vdd vdd hitbuf_a sky130_fd_sc_hd__buf_1
 
 Xcopy_b  in_b out_b out_b vth_b ibias_b clk rst one vgf_b vdd 0 pixel_resistor
@@ -71,11 +71,12 @@ Xcopy_b  in_b out_b out_b vth_b ibias_b clk rst one vgf_b vdd 0 pixel_resistor
 * Held feedback gate
 * With done high only the isolator's sub-picoampere current and the
 * junctions' gmin set Mf's gate, and the operating point would put it 0.1
-* to 0.2 V below vgf, where no pixel is after the gate's opening. Each
-* inductor pins the gate to vgf at DC, as the hold leaves it, and is open
-* across the AC and noise band.
-Lhold_a  xclocked.vgf xclocked.xcsa.vgm 1e12
-Lhold_b  vgf_b        xcopy_b.xcsa.vgm  1e12
+* to 0.2 V below vgf, where no pixel is after the gate's opening. A
+* noiseless 1 Gohm resistor pins the copy's gate to vgf at DC, as the hold
+* leaves it, with a corner near 4 kHz on vgm, below the amplifier's band.
+* The clocked copy keeps its gate closed (done low), so that its vgm
+* follows vgf while the clocked reference settles in the transient.
+Rhold_b  vgf_b        xcopy_b.xcsa.vgm  1g noisy=0
 
 
 * ----------------------------------------------------------------------------

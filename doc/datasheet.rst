@@ -25,7 +25,7 @@ up, and a 10 keV photon (2,800 electrons) gives exactly one count.
 
 The pins of the channel are listed below in the order of the pixel
 subcircuit. The trim search (sar_cal) sits outside this subcircuit and
-drives code4 to code0, half and rst through kit buffers.
+drives code4 to code0, half, rst and done through kit buffers.
 
 .. list-table::
    :header-rows: 1
@@ -72,6 +72,11 @@ drives code4 to code0, half and rst through kit buffers.
      - input
      - CMOS, high = reset
      - Amplifier reset across Cf.
+   * - done
+     - input
+     - CMOS, high = held
+     - End of the search. While it is low, the feedback transistor's gate
+       follows the replica bias; when it rises, the gate is held.
    * - hit
      - output
      - CMOS, high = above VTH
@@ -165,7 +170,20 @@ final check repeats the test at the chosen code and steps down one code
 if hit now disagrees. The half unit is switched off and done is asserted
 with the same edge.
 
-4.3 Counting
+4.3 Feedback gate hold
+----------------------
+
+Until done rises, the gate of the feedback transistor Mf (node vgm) is
+joined to the replica's vgf by a transmission gate, so it starts from the
+settled reference. When done rises, two slow inverters open the gate, and
+vgm keeps its charge on Cgf and Cgc. A back-to-back pair of small
+p-channel diodes keeps vgm at vgf over milliseconds against the
+junction leakage of the switch. During a pulse Cgc lifts vgm by about a
+quarter of the output step for the whole return, so Mf's current grows
+with the output and a 10,000-electron pulse returns in about six shortest
+tau_f rather than ten to thirteen.
+
+4.4 Counting
 ------------
 
 After done, VTH is stepped 28 mV up. hit then rises once for every pulse

@@ -287,3 +287,105 @@ the pending list, from the same CI run.
      - calibration bench, row first_decision over 10 samples at each CI
        corner
 
+
+5 Findings on the drawn core
+============================
+
+The channel with its amplifier and discriminator drawn was reviewed by
+re-running its CI, by reading the netlists and the layout script, and by
+runs beyond CI at a converged transient setting. The table below keeps
+each finding, what was done about it, and the row or run that covers it.
+The figures are from the run ``signoff run signoff/pixel.toml`` of this
+revision (amplifier and discriminator extracted) unless another run is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The transient figures came from ngspice at its default charge
+       tolerance, which the switched Cref (about 1.5 fC a cycle) does not
+       meet, so tau_f and the return were overstated by up to 7.8 %.
+     - serious
+     - Every configuration sets gear with reltol 1e-4 for all its
+       simulations in its [spice] table, and the decks that run outside
+       the sign-off (the model's, the double-count run) carry the same
+       option. On the held-gate channel the old setting of the pulse
+       decks (gear, reltol 1e-3) deviates by 6.9 % on tau_f and trap at
+       reltol 1e-3 by 1.0 %.
+     - convergence row at tt_1v80_27C: 0.04 % on return and tau_f
+       against gear with reltol 1e-5 and a 0.5 ns step
+   * - G2
+     - The coupling of csa_out onto Mf's gate decayed through the
+       replicas' diodes within about 1.7 tau_f, so the return was 10 to
+       13 shortest tau_f and tau_f missed its window over mismatch.
+     - serious
+     - Mf's gate is a local node vgm, joined to vgf by a transmission gate
+       until done and then held by Cgf and Cgc, with an isolator of two
+       W 0.42, L 0.25 p-channel diodes (design failure notes on the
+       isolator and on the opening step). Ten Mf replicas instead of
+       eight centre tau_f (note on the density ratio of six). The pulse
+       benches start their charges 0.85 us after done.
+     - pulse_mismatch rows, 10 of 10 samples at every CI corner; pulse
+       train rows; the planted fault gate_left_closed on the return row
+   * - G3
+     - Mf against its replicas was said to spread ln I by 0.08; the review
+       measured 0.15.
+     - serious
+     - Mf stays W 3.36, L 0.5. The feedback_match bench (Mf against the
+       mean of its ten replicas, 10 mV across Mf) gives a sigma of ln I of
+       0.091 over 120 samples at tt, and the comments give that figure.
+       The review's 0.15 was not reproduced by this bench. The other two
+       terms (IN against the input replica, the reference mirror) were
+       not cut, because the spread of tau_f over ten samples now sits
+       inside its window.
+     - feedback_match row (at most 0.15); pulse_mismatch rows
+   * - G4
+     - The discriminator's recovery is set by its high clamp, not its
+       first stage.
+     - serious
+     - Open, carried by the discriminator and calibration work.
+     - disc.toml recovery row (pending)
+   * - G5
+     - The discriminator's output stage draws current at idle.
+     - moderate
+     - Open, carried by the discriminator and calibration work.
+     - power bench of the operating configuration
+   * - G6
+     - The discriminator's loads are not common-centroid and trim_p and
+       trim_n see unequal couplings.
+     - moderate
+     - Open, carried by the discriminator and calibration work.
+     - disc.toml; offset rows over mismatch
+   * - G7
+     - The drawn amplifier shunted mid to the reset lines and coupled in to
+       out, about 8 % of the gain; Cf and Cref were not built from one
+       MIM unit.
+     - moderate
+     - mid and vgm run between vss tracks: mid to rst and rst_n is 0.28 fF
+       each (1.2 and 1.4 fF before), in and drain to out 0.31 fF (0.58 fF
+       before). Cref is two and Csh eight units of the 2.63 um plate of
+       Cf.
+     - csa.toml gain row; gain_mismatch at ss_1v71_m20C
+   * - G8
+     - The calibration is judged without noise.
+     - serious
+     - Open, carried by the discriminator and calibration work.
+     - none yet
+   * - G9
+     - The pulse benches divided by a charge that the injection capacitor
+       had not fully delivered, and the model fitted Cf and Mf loosely.
+     - moderate
+     - The pulse benches draw their charges out of IN as 10 ns current
+       pulses, as a sensor does, so the charge that divides each peak is
+       the charge delivered; the model lost its injection capacitor with
+       them. The model's remaining items (Mf's saturation current from
+       g_f, the noise equations) are open, carried by the calibration
+       work.
+     - model_gain row; the pulse tests of tests/test_measure.py

@@ -19,6 +19,9 @@ DECKS = ROOT / "model" / "decks"
 NGSPICE_MINUTES = 20
 
 
+RETURN_BAND = 1e5
+
+
 class BlockError(RuntimeError):
     pass
 
@@ -223,11 +226,12 @@ def fit_amplifier(frequency, v_in, v_out, v_gate, top=1e8):
         raise BlockError("AC run does not reach 1 to 20 MHz")
     gbw = float(np.median(np.abs(gain[band]) * frequency[band]))
 
-    # The model holds the coupling through the whole return, so it must
-    # not fade anywhere below the band.
+    # The model holds the coupling through the whole return, at most
+    # 1.5 us, so it must not fade between 100 kHz and the band. The
+    # isolator lets it go over about 0.1 ms at ff, near 1.5 kHz.
     ratio = np.abs(v_gate / v_out)
     coupling = float(np.median(ratio[band]))
-    below = frequency < frequency[band][0]
+    below = (frequency >= RETURN_BAND) & (frequency < frequency[band][0])
     faded = np.nonzero(below & (ratio < coupling / np.sqrt(2)))[0]
     if len(faded):
         raise BlockError(f"Mf's gate coupling fades below {frequency[faded[-1]]:.3g} Hz, "

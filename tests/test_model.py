@@ -200,6 +200,12 @@ def test_fit_refuses_a_gate_coupling_that_fades():
         blocks.fit_amplifier(*synthetic_ac(corner=400e3))
 
 
+def test_fit_keeps_a_gate_that_lets_go_below_the_return():
+    # the isolator's corner near 1.5 kHz at ff lies under the return's band
+    fit = blocks.fit_amplifier(*synthetic_ac(corner=1.5e3))
+    assert fit["coupling"] == pytest.approx(0.29, rel=0.01)
+
+
 def test_fit_refuses_a_negative_feedback_capacitor():
     frequency, v_in, v_out, v_gate = synthetic_ac()
     with pytest.raises(blocks.BlockError):

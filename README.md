@@ -25,7 +25,7 @@ The channel is built from four analog blocks and one logic block.
             |  |                                 |  |
   IBIAS -->[ repbias ]-- vbd -------------------+  |
   CLK ---->[ repbias ]-- vbt -------------> [ trimdac ] <-- code[4:0], half
-            ^ rst                                       ^
+            ^ rst, done                                 ^
             |                                           |
   CLK, RST_N ------------> [ sar_cal ] ------------------+--> done
                               ^ comp <- hit
@@ -33,8 +33,8 @@ The channel is built from four analog blocks and one logic block.
 
 | Block | File | Contents |
 |---|---|---|
-| csa | circuits/csa.spice | NMOS-input telescopic cascode, 7.7 fF MIM Cf in two plates, feedback NMOS Mf (W 3.36), split reset switch with dummies, vgf decoupling and a 16 fF coupling from csa_out onto vgf |
-| repbias | circuits/repbias.spice | M1 replica and load chain, cascode biases, cascoded input replica, PTAT core with the switched Cref, eight Mf-size replicas that set vgf with a start-up injector, discriminator and DAC biases |
+| csa | circuits/csa.spice | NMOS-input telescopic cascode, 7.7 fF MIM Cf in two plates, feedback NMOS Mf (W 3.36) whose gate vgm follows vgf through a transmission gate until done and is then held, an isolator of two small p-channel diodes, Cgf and Cgc that lift vgm by about a quarter of each output step, split reset switch with dummies |
+| repbias | circuits/repbias.spice | M1 replica and load chain, cascode biases, cascoded input replica, PTAT core with the switched Cref (Cref and Csh built from the Cf plate's MIM unit), ten Mf-size replicas that set vgf with a start-up injector, discriminator and DAC biases |
 | disc | circuits/disc.spice | lvt PMOS input pair, clamped low-gain first stage, second stage, output inverter with a current-limited pull-up |
 | trimdac | circuits/trimdac.spice | 31 binary-weighted unit currents, half-LSB unit, code switches (typed out by circuits/trimdac_gen.py) |
 | pixel | circuits/pixel.spice | the four blocks and estimated wire loads, included by the benches |
