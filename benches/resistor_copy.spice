@@ -7,11 +7,11 @@
 * ----------------------------------------------------------------------------
 * Stand-in size
 * ----------------------------------------------------------------------------
-* Cref as drawn in repbias (two 2.63 um units) and the stand-in's length
+* Cref as drawn in repbias (two 2.75 um units) and the stand-in's length
 * from the kit's own capacitance and sheet-resistance parameters at this
 * corner
 .param fclk  = 10e6
-.param cref  = {2 * sw_cap_mim_ca * (2.63 + sw_cap_mim_dw * 1e6) * (2.63 + sw_cap_mim_dw * 1e6)}
+.param cref  = {2 * sw_cap_mim_ca * (2.75 + sw_cap_mim_dw * 1e6) * (2.75 + sw_cap_mim_dw * 1e6)}
 .param rsc_w = 1
 .param rsc_l = {rsc_w / (sw_sky130_fd_pr__res_high_po_rs * fclk * cref) - 0.247}
 

@@ -28,12 +28,14 @@ XM4e  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.
 XM4f  n2    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * Feedback capacitor
-* Two 2.63 um plates in series give 7.7 fF at typical, which centres the
-* gain in 16 to 26 mV/ke over the cap corners. In series each plate is
-* twice as large, which halves the share of the edge term dw in Cf. Both
-* top plates face the floating middle node.
-XCfa  mid   out   sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
-XCfb  mid   in    sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
+* Two 2.75 um plates in series give 8.4 fF at typical, which centres the
+* drawn gain in 16 to 26 mV/ke over the cap corners and the low-capacitor
+* crossings; at 2.63 um the drawn cell reached 26.6 mV/ke at ss 1.71 V
+* -20 C with low capacitors. In series each plate is twice as large, which
+* halves the share of the edge term dw in Cf. Both top plates face the
+* floating middle node.
+XCfa  mid   out   sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75
+XCfb  mid   in    sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75
 
 * Feedback transistor
 * Mf runs in deep weak inversion, where its threshold mismatch enters

@@ -137,14 +137,14 @@ XPb1  ng      vp      vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=4    ad=0.29
 * Hold capacitor
 * Eight MIM units, four times Cref. Each transfer moves sc by a fifth of
 * its level, and Csh with the switched Cref settles in about 0.4 us.
-XCsh0  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
-XCsh1  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
-XCsh2  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
-XCsh3  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
-XCsh4  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
-XCsh5  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
-XCsh6  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
-XCsh7  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
+XCsh0  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75
+XCsh1  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75
+XCsh2  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75
+XCsh3  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75
+XCsh4  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75
+XCsh5  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75
+XCsh6  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75
+XCsh7  sc      vss     sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75
 
 * Start-up
 * The sense device pulls ks low once ng carries current; at one and a half
@@ -247,7 +247,7 @@ XPdb2 phase2  dlb     vdd     vdd  sky130_fd_pr__pfet_01v8 W=0.84 L=0.5  ad=0.24
 * tau_f, the ratio of Cf to Cref, does not move with the MIM edge term.
 XSwa  ct      phase1  sc      vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSwb  ct      phase2  vss     vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCrefa ct     vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
-XCrefb ct     vss     sky130_fd_pr__cap_mim_m3_1 W=2.63 L=2.63
+XCrefa ct     vss     sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75
+XCrefb ct     vss     sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75
 
 .ends repbias

@@ -370,7 +370,7 @@ named.
      - moderate
      - mid and vgm run between vss tracks: mid to rst and rst_n is 0.28 fF
        each (1.2 and 1.4 fF before), in and drain to out 0.31 fF (0.58 fF
-       before). Cref is two and Csh eight units of the 2.63 um plate of
+       before). Cref is two and Csh eight units of the 2.75 um plate of
        Cf.
      - csa.toml gain row; gain_mismatch at ss_1v71_m20C
    * - G8

@@ -44,8 +44,8 @@ CSA = {
 
 # MIM plates: W, L, top plate, bottom plate
 CSA_CAPS = {
-    "Cfa":  (2.63, 2.63, "mid", "out"),
-    "Cfb":  (2.63, 2.63, "mid", "in"),
+    "Cfa":  (2.75, 2.75, "mid", "out"),
+    "Cfb":  (2.75, 2.75, "mid", "in"),
     "Cgf":  (3.2,  3.2,  "vgm", "vss"),
     "Cgc":  (1.85, 1.85, "vgm", "out"),
 }
