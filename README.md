@@ -215,15 +215,20 @@ apart, and share one top strap from the middle of the gap between them.
 Mf and the reset switches sit at the end of the amplifier's bottom row,
 next to the plates.
 
-The coupling plate Cgc, which lifts Mf's gate with the output, stands
-right of Cfa, whose bottom plate is also out, so that no out plate faces
-the in plate of Cfb. Every fF between in or mid and out adds to Cf, so mid
-runs between the two reset tracks and Mf keeps its metal1 to one contact
-a column. In the discriminator the clamp gate diodes MR2 and MR3 sit left
-of the second stage, away from comp, and MR1 stands beside MS in the top
-row. A hold of the load bias inside the amplifier (a switch, a chain of
-three lvt devices and a 10 x 10 um plate) was drawn and taken out again,
-because its release moved the baseline (doc/failures/).
+Every fF between in or mid and out adds to Cf, so in takes the lowest
+track of the channel and mid runs between two vss tracks. The extracted
+amplifier couples 0.28 fF of mid to each of rst and rst_n, and 0.31 fF
+of in and drain to out. Mf keeps its metal1 to one contact a column and
+stands 1 um clear of the reset switches. The held gate vgm runs between
+two vss tracks from Mf's gate to the isolator, and vgf takes the next
+track with a vss track above it. The two slow inverters of done stand
+between the p- and n-channel halves of the transmission gate, and the
+isolator has an n-well of its own at vgf. In the discriminator the clamp
+gate diodes MR2 and MR3 sit left of the second stage, away from comp, and
+MR1 stands beside MS in the top row. A hold of the load bias inside the
+amplifier (a switch, a chain of three lvt devices and a 10 x 10 um plate)
+was drawn and taken out again, because its release moved the baseline
+(doc/failures/).
 
 Each drawn cell has a configuration of kind analog with one row of its
 own on a bench of that cell alone. The table below gives these rows on
