@@ -7,9 +7,12 @@ Bias lines, margins and discriminator
 =====================================
 
 All figures below are from the schematic with no mismatch samples. Each
-table names the command that made it. Sections 2 to 4 were run with the
-load bias hold of section 1 in place and have not been run again without
-it, except where a table says so.
+table names the command that made it. The noise terms of section 1 are
+from this revision, which holds Mf's gate after the search and runs
+every transient at gear with reltol 1e-4. Sections 2 to 4 come from
+earlier revisions at ngspice's default tolerance, some with the load
+bias hold of section 1 in place, and have not been run again, except
+where a table says so.
 
 1 Load bias and noise
 =====================
@@ -26,9 +29,8 @@ The noise bench prints the integrated noise at the discriminator input by
 term when it runs on the schematics (signoff/operating.toml), because the
 terms are found by the schematic's device names. Each term is the root
 sum of squares of the devices in it, in electrons rms, and the terms add
-in quadrature to the total. The table below is from ``signoff sim
-signoff/operating.toml noise_terms --corner
-ss_1v71_m20C,tt_1v80_27C,ff_1v89_70C -j 3``.
+in quadrature to the total. The table below is from the noise_terms
+bench of the CI run ``signoff run signoff/operating.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -39,61 +41,65 @@ ss_1v71_m20C,tt_1v80_27C,ff_1v89_70C -j 3``.
      - ss_1v71_m20C
      - ff_1v89_70C
    * - M1, channel (white)
-     - 83.6
-     - 80.1
-     - 84.9
+     - 90.2
+     - 86.9
+     - 90.6
    * - M1, flicker
-     - 38.5
-     - 38.5
-     - 38.8
-   * - M2
-     - 6.4
-     - 6.8
-     - 5.8
-   * - M3 and M4
+     - 39.4
      - 39.5
-     - 38.0
-     - 40.3
+     - 39.4
+   * - M2
+     - 7.8
+     - 8.3
+     - 7.0
+   * - M3 and M4
+     - 42.6
+     - 41.2
+     - 43.1
    * - Mf
-     - 37.1
-     - 36.0
-     - 37.6
+     - 37.3
+     - 36.2
+     - 37.7
    * - Leakage, 100 pA
-     - 8.4
-     - 8.1
+     - 9.1
      - 8.7
+     - 9.4
    * - vbp line (stack, sink, filter)
-     - 74.7
-     - 62.6
-     - 86.8
+     - 78.2
+     - 65.6
+     - 90.3
    * - vbl line
-     - 12.0
-     - 10.4
-     - 13.6
+     - 12.7
+     - 11.0
+     - 14.4
    * - vcasn line
-     - 8.9
-     - 5.8
-     - 11.4
+     - 9.1
+     - 6.1
+     - 11.6
    * - vcasp line
-     - 0.9
-     - 0.9
-     - 0.9
+     - 1.0
+     - 1.0
+     - 1.0
    * - vgf line (reference, replicas)
-     - 3.5
-     - 3.2
-     - 3.8
+     - 1.6
+     - 1.1
+     - 2.1
    * - Discriminator and trim DAC
-     - 6.9
-     - 6.8
-     - 6.9
+     - 8.1
+     - 8.1
+     - 8.1
    * - Total
-     - 131.8
-     - 121.9
-     - 140.6
+     - 139.6
+     - 129.6
+     - 147.5
 
-The vbp line is still the largest term after M1's channel noise. The noise
-row (at most 200 e) is met, the stretch row at typical (at most 130 e) is
-missed by 2 e on the schematic and 3 e on the drawn cells.
+The vbp line is still the largest term after M1's channel noise. With
+Mf's gate held after the search, the vgf line reaches csa_out only
+through the isolator and falls from about 3.5 e to 1 to 2 e, while the
+larger Cf (two 2.75 um plates) raises every term in electrons by a few
+percent. The noise row (at most 200 e) is met, the stretch row at
+typical (at most 130 e) is missed by 10 e on the schematic and 8 e on
+the drawn cells.
 
 2 PMOS cascode bias
 ===================

@@ -8,16 +8,62 @@ Crossing corners
 
 The crossing corners pair the ends of the supply and temperature ranges
 with the other transistor corner, and the passives against the
-transistors. They run outside CI with ``make crossings``. Every figure
-below is from ``signoff sim benches/crossings.toml BENCH --corner <the
-five crossings>`` (margins from benches/crossings_operating.toml) on the
-revision that this file comes with: the amplifier and the discriminator
-from their extracted layouts, the other blocks from their netlists, no
-mismatch samples. The calibration bench over mismatch has not been run at
-the crossings.
+transistors. They run outside CI with ``make crossings``, except the pulse
+rows at the three low-capacitor crossings, which signoff/crossings.toml
+holds in CI.
 
-1 Pulse bench
-=============
+1 Runs of the held-gate channel
+===============================
+
+Every transient of this revision runs at gear with reltol 1e-4. The
+runs below were made on this revision, with the amplifier and the
+discriminator from their extracted layouts and no mismatch samples.
+
+The table below gives the pulse rows at the low-capacitor crossings, from
+the CI run ``signoff run signoff/crossings.toml``. Every row is met, the
+return included, which missed at 1.51 to 2.02 us before the feedback gate
+was held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 30
+
+   * - Corner
+     - Gain (mV/ke)
+     - Return (us)
+     - Linearity (%)
+     - tau_f (ns), four pulses
+   * - ss, 1.71 V, -20 C, low R and C
+     - 24.31
+     - 1.247
+     - 2.66
+     - 161.6 to 197.8
+   * - ff, 1.71 V, 70 C, low R and C
+     - 23.36
+     - 1.190
+     - 1.66
+     - 160.3 to 187.5
+   * - ff, 1.89 V, -20 C, low R and C
+     - 23.91
+     - 1.374
+     - 3.89
+     - 178.4 to 218.3
+
+The start-up bench (``signoff sim benches/crossings.toml startup --corner
+ff_1v89_m20C,ss_1v71_70C``) settles in 3.91 us at ff 1.89 V -20 C, set by
+vgf, and in 4.06 us at ss 1.71 V 70 C, set by vcasp, against 4 us. It
+ran with Cf, Cref and Csh still built from the 2.63 um unit, before the
+unit grew to 2.75 um, and was not repeated. The second figure stands on
+the pending list. The calibration bench over ten
+samples at the two cold crossings has not been run to its end on this
+revision.
+
+The sections after it keep the runs of the previous revision, before the
+feedback gate was held, at ngspice's default tolerance. They were not
+repeated on this revision.
+
+2 Pulse bench, previous revision
+================================
 
 The table below gives the pulse rows. The rows that once missed at a
 crossing are held there by signoff/crossings.toml, which CI runs.
@@ -70,8 +116,8 @@ also at ff, 1.71 V, 70 C. There the feedback current follows the low
 Cref, and tau_f is longer cold than hot because the replicas work far
 above Mf's drain-source voltage (design review, finding F2).
 
-2 Discriminator, channel and start-up
-=====================================
+3 Discriminator, channel and start-up, previous revision
+=========================================================
 
 The table below gives the discriminator bench (driven at the amplifier's
 baseline), the channel bench and the start-up bench.
@@ -148,8 +194,8 @@ the baseline still 5.65 us, and the low-capacitor returns come to 1.94,
 1.67 and 1.46 us. The design failure note on the transient tolerance of
 the clocked reference gives these runs.
 
-3 Saturation margins
-====================
+4 Saturation margins, previous revision
+======================================
 
 The margins bench (schematic, from ``signoff sim
 benches/crossings_operating.toml margins``) gives M3 at least 0.21 V at
@@ -157,8 +203,8 @@ the 10,000-electron peak at every crossing except ff, 1.71 V, 70 C, where
 it keeps 0.048 V. vcasp follows vdd while the peak is set from vss, so
 the low supply with the fast PMOS leaves M3 little room.
 
-4 Misses
-========
+5 Misses, previous revision
+===========================
 
 The list below gives what still misses at the crossings. Each item is on
 the pending list.

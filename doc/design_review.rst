@@ -121,7 +121,8 @@ those that held, with what was done about each.
        pulse rows at ff, 1.89 V, -20 C, at ss, 1.71 V, -20 C with low
        capacitors and at ff, 1.71 V, 70 C, where the return is 2.02, 1.68
        and 1.51 us on the drawn cells while tau_f stays above 100 ns.
-       Listed as pending (crossings:spec:return_low_cap).
+       With the held gate of G2 (section 5) the return there is 1.37,
+       1.25 and 1.19 us, and the row is met.
    * - 4
      - tau_f measured only at 100 pA and with a 300-electron pulse reads
        high, hiding a time constant below 100 ns without leakage.
@@ -160,27 +161,28 @@ ten fixed-seed samples of each corner.
      - Figures
    * - R1
      - channel: startup, calibration_time, count
-     - start-up 3.24, 2.66 and 3.30 us, 36 cycles and exactly one count at
-       tt_1v80_27C, ss_1v71_m20C and ff_1v89_70C
+     - start-up 2.75, 2.62 and 5.73 us (the last missed and pending, see
+       G2), 36 cycles and exactly one count at tt_1v80_27C, ss_1v71_m20C
+       and ff_1v89_70C
    * - R2
      - pulse: gain at ss_1v71_m20C and ff_1v89_70C
-     - 16.46 and 23.93 mV/ke against 16 to 26
+     - 16.93 and 23.43 mV/ke against 16 to 26
    * - R3
      - pulse: feedback_time_constant and return at every corner
-     - tau_f 135 to 161, 127 to 151 and 127 to 144 ns; return 1.44, 1.27
-       and 1.41 us at tt, ss and ff
+     - tau_f 168 to 191, 177 to 200 and 157 to 185 ns; return 1.12, 1.08
+       and 1.18 us at tt, ss and ff
    * - R4
      - calibration: offset over the seeds at every corner
-     - -10.6 to 57.3, -47.4 to 63.9 and -12.4 to 42.8 e at tt, ss and ff
+     - -39.1 to 46.8, -12.8 to 35.9 and -15.9 to 44.6 e at tt, ss and ff
    * - R5
      - pulse: gain and linearity at ss_1v71_m20C and ff_1v89_70C
-     - linearity 0.08 and 0.36 % against 5 %
+     - linearity 1.69 and 1.68 % against 5 %
    * - R6
      - channel and calibration at ss_1v71_m20C: count and offset
-     - one count; offset -47.4 to 63.9 e
+     - one count; offset -12.8 to 35.9 e
    * - R7
      - calibration: offset and trim_range over the seeds
-     - final codes 11 to 21, 10 to 20 and 13 to 22 at tt, ss and ff, off
+     - final codes 17 to 27, 17 to 27 and 18 to 27 at tt, ss and ff, off
        both rails
 
 4 Findings on the first cut
@@ -206,15 +208,14 @@ the pending list, from the same CI run.
      - Mf's threshold mismatch moves tau_f exponentially, and over 20
        samples only 4 to 7 pixels per corner met every pulse row.
      - serious
-     - Mf and its eight replicas at W 3.36, and a 16 fF plate that couples
-       a fifth of the output step onto vgf, so the return is shorter
-       against tau_f and the linearity error falls below 1 %. Not closed:
-       the spread of ln tau_f is still 0.17 to 0.23 against the 0.07 that
-       the return needs, with three terms of similar size.
+     - Mf and its replicas at W 3.36, and a plate that couples part of
+       the output step onto Mf's gate. Closed by G2 (section 5): the gate
+       is held after the search, the return is about six shortest tau_f,
+       and the spread of ln tau_f (0.14 to 0.19 over the ten samples)
+       fits the window.
      - rows feedback_time_constant_mismatch, return_mismatch,
        gain_mismatch and linearity_mismatch of the pulse_mismatch bench,
-       10 samples at each CI corner; the first three stay pending with
-       their figures and five recorded attempts
+       10 samples at each CI corner, every sample met
    * - F2
      - The replicas work at 0.4 to 0.6 V against Mf's few millivolts, so
        tau_f is longer cold than hot and the cold low-capacitor return
@@ -222,8 +223,9 @@ the pending list, from the same CI run.
      - serious
      - Not closed. Replicas held at a small drain voltage by stacked
        devices either settled too slowly or overturned the ratio.
-     - pulse bench at three crossings (configuration crossings); pending
-       as crossings:spec:return_low_cap
+     - pulse bench at three crossings (configuration crossings); with the
+       held gate of G2 the cold low-capacitor return is 1.37 us and the
+       row is met
    * - F3
      - The load bias line gave 69 of the 138 e at typical.
      - serious
@@ -333,7 +335,9 @@ named.
        eight centre tau_f (note on the density ratio of six). The pulse
        benches start their charges 0.85 us after done.
      - pulse_mismatch rows, 10 of 10 samples at every CI corner; pulse
-       train rows; the planted fault gate_left_closed on the return row
+       train rows; the planted fault gate_left_closed on the return row.
+       The drawn gate's opening dips csa_out by about 1 mV, which takes
+       the startup row to 5.73 us at ff_1v89_70C (pending)
    * - G3
      - Mf against its replicas was said to spread ln I by 0.08; the review
        measured 0.15.
@@ -372,7 +376,9 @@ named.
        each (1.2 and 1.4 fF before), in and drain to out 0.31 fF (0.58 fF
        before). Cref is two and Csh eight units of the 2.75 um plate of
        Cf.
-     - csa.toml gain row; gain_mismatch at ss_1v71_m20C
+     - csa.toml gain row; gain_mismatch at ss_1v71_m20C (16.66 mV/ke
+       at least). The redrawn cell's reset release steps csa_out about
+       19 mV down, and first_decision is missed (pending)
    * - G8
      - The calibration is judged without noise.
      - serious

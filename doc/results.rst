@@ -1,5 +1,5 @@
 .. Written by doc/results.py from the values of `signoff run signoff/pixel.toml`
-.. (extracted columns) and `signoff sim signoff/pixel.toml pulse noise loop channel startup model --schematic --corner tt_1v80_27C` (schematic column).
+.. (extracted columns) and `signoff sim signoff/pixel.toml pulse noise loop channel startup model --schematic --corner tt_1v80_27C --out build/schematic_tt` (schematic column).
 
 5.1 Amplifier
 -------------
@@ -19,59 +19,59 @@ The table below gives the amplifier rows, from the pulse, noise and loop benches
      - Unit
    * - gain
      - 16 to 26
-     - 20.75
-     - 19.97
-     - 16.46
-     - 23.93
+     - 18.95
+     - 19.94
+     - 16.93
+     - 23.43
      - mV/ke
    * - peaking
      - at most 200
-     - 51.5
-     - 58.31
-     - 51.97
-     - 61.98
+     - 41.48
+     - 55.21
+     - 49.48
+     - 77.81
      - ns
    * - return
      - at most 1.5
-     - 1.449
-     - 1.442
-     - 1.267
-     - 1.411
+     - 0.9208
+     - 1.116
+     - 1.082
+     - 1.18
      - us
    * - linearity
      - at most 5
-     - 0.1373
-     - 0.7196
-     - 0.08381
-     - 0.3647
+     - 2.632
+     - 1.133
+     - 1.685
+     - 1.683
      - %
    * - feedback_time_constant
      - 100 to 300
-     - 122.6 to 156.5
-     - 134.6 to 161.3
-     - 127.2 to 150.9
-     - 126.5 to 144.4
+     - 159 to 176.6
+     - 167.6 to 191.2
+     - 177.3 to 200.3
+     - 156.9 to 184.9
      - ns
    * - noise
      - at most 200
-     - 132
-     - 133.3
-     - 122.7
-     - 142.8
+     - 139.8
+     - 138.1
+     - 127.7
+     - 146.9
      - e rms
    * - noise_typical
      - at most 130 (stretch)
-     - 132
-     - 133.3
+     - 139.8
+     - 138.1
      - \-
      - \-
      - e rms
    * - stability
      - at least 60
-     - 86.02
-     - 85.23
-     - 86.45
-     - 83.27
+     - 89.48
+     - 86.51
+     - 87.84
+     - 84.66
      - deg
 
 5.2 Whole channel
@@ -120,22 +120,22 @@ The table below gives the rows of the whole channel, from the channel and start-
      - cycles
    * - startup
      - at most 4
-     - 2.182
-     - 3.243
-     - 2.657
-     - 3.298
+     - 2.19
+     - 2.752
+     - 2.617
+     - 5.735
      - us
    * - reference_startup
      - at most 4
-     - 3.835
-     - 3.893
-     - 3.735
-     - 3.192
+     - 3.374
+     - 3.502
+     - 3.705
+     - 2.959
      - us
    * - power
      - at most 40
-     - 24.13
      - 24.11
+     - 24.13
      - \-
      - \-
      - uW
@@ -159,37 +159,37 @@ The table below gives the calibration rows, each over the ten fixed-seed mismatc
    * - offset
      - -80 to 80
      - \-
-     - -10.63 to 57.28, 10 of 10 met
-     - -47.38 to 63.94, 10 of 10 met
-     - -12.38 to 42.85, 10 of 10 met
+     - -39.08 to 46.81, 10 of 10 met
+     - -12.77 to 35.93, 10 of 10 met
+     - -15.9 to 44.62, 10 of 10 met
      - e
    * - offset_stretch
      - -40 to 40 (stretch)
      - \-
-     - -10.63 to 57.28, 4 of 10 met
-     - -47.38 to 63.94, 8 of 10 met
-     - -12.38 to 42.85, 9 of 10 met
+     - -39.08 to 46.81, 9 of 10 met
+     - -12.77 to 35.93, 10 of 10 met
+     - -15.9 to 44.62, 9 of 10 met
      - e
    * - offset_untrimmed
      - reported (stretch)
      - \-
-     - -309.5 to 356.3
-     - -450.1 to 317.4
-     - -160.6 to 414.4
+     - 91.91 to 747.1
+     - 84.36 to 852.6
+     - 149 to 708.6
      - e
    * - trim_range
      - 1 to 30
      - \-
-     - 11 to 21, 10 of 10 met
-     - 10 to 20, 10 of 10 met
-     - 13 to 22, 10 of 10 met
+     - 17 to 27, 10 of 10 met
+     - 17 to 27, 10 of 10 met
+     - 18 to 27, 10 of 10 met
      - code
    * - first_decision
      - -0.12 to 0.12
      - \-
-     - -0.04447 to 0.1141, 10 of 10 met
-     - -0.02332 to 0.0527, 10 of 10 met
-     - -0.06412 to 0.1036, 10 of 10 met
+     - -1.206 to -0.1448, 0 of 10 met
+     - -1.145 to -0.1519, 0 of 10 met
+     - -0.7789 to -0.04396, 1 of 10 met
      - mV
 
 5.4 Pulse rows over mismatch
@@ -211,33 +211,78 @@ The table below gives the pulse rows over the same ten samples, from the pulse_m
    * - feedback_time_constant_mismatch
      - 100 to 300
      - \-
-     - 85.15 to 194.4, 36 of 40 met
-     - 94.48 to 197.4, 37 of 40 met
-     - 67.16 to 178.7, 30 of 40 met
+     - 136.4 to 245.5, 40 of 40 met
+     - 138.6 to 269.3, 40 of 40 met
+     - 132.5 to 228.9, 40 of 40 met
      - ns
    * - return_mismatch
      - at most 1.5
      - \-
-     - 0.9739 to 1.762, 7 of 10 met
-     - 0.844 to 1.702, 9 of 10 met
-     - 1.008 to 1.785, 7 of 10 met
+     - 0.9071 to 1.443, 10 of 10 met
+     - 0.842 to 1.453, 10 of 10 met
+     - 0.9974 to 1.457, 10 of 10 met
      - us
    * - gain_mismatch
      - 16 to 26
      - \-
-     - 17.96 to 19.48, 10 of 10 met
-     - 15.55 to 16.3, 3 of 10 met
-     - 20.18 to 23.09, 10 of 10 met
+     - 19.61 to 20.31, 10 of 10 met
+     - 16.66 to 17.26, 10 of 10 met
+     - 22.95 to 23.86, 10 of 10 met
      - mV/ke
    * - linearity_mismatch
      - at most 5
      - \-
-     - 0.6251 to 4.857, 10 of 10 met
-     - 0.1417 to 3.108, 10 of 10 met
-     - 0.6145 to 8.693, 5 of 10 met
+     - 0.4798 to 1.764, 10 of 10 met
+     - 1.286 to 2.323, 10 of 10 met
+     - 1.556 to 2.71, 10 of 10 met
      - %
 
-5.5 Model and search logic
+5.5 Bench accuracy and pulse train
+----------------------------------
+
+The table below gives the convergence of the transient setting against a tight reference, and the rows of a 1 Mcps pulse train on one pixel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 12 12 12 12 10
+
+   * - Row
+     - Limit
+     - tt schematic
+     - tt extracted
+     - ss extracted
+     - ff extracted
+     - Unit
+   * - convergence
+     - -1 to 1
+     - \-
+     - -0.06101
+     - \-
+     - \-
+     - %
+   * - train_count
+     - exactly 1
+     - \-
+     - 1
+     - 1
+     - 1
+     - counts
+   * - train_baseline
+     - -1 to 1
+     - \-
+     - -0.07568
+     - -0.02918
+     - -0.06682
+     - mV
+   * - train_tau
+     - -3 to 3
+     - \-
+     - 0.7481
+     - 0.7353
+     - 2.424
+     - %
+
+5.6 Model and search logic
 --------------------------
 
 The table below gives the model's agreement with the transistors and the rows of the search logic, whose benches run once.
@@ -255,10 +300,10 @@ The table below gives the model's agreement with the transistors and the rows of
      - Unit
    * - model_gain
      - -5 to 5
-     - 3.147
-     - 3.09
-     - 4.308
-     - 2.869
+     - -0.041
+     - 0.963
+     - 0.636
+     - 1.237
      - %
    * - logic_bench
      - at most 0

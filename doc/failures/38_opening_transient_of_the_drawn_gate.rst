@@ -2,13 +2,15 @@ Opening transient of the drawn gate
 ===================================
 
 Failure
-  On the drawn amplifier the channel's baseline settled 5.72 and 5.77 us
-  after the supply ramp at tt_1v80_27C and ff_1v89_70C, against the 4 us
-  of the startup row, while the schematic settles in 2.19 us (channel
-  bench, signoff run signoff/pixel.toml and signoff sim signoff/pixel.toml
-  channel --schematic). csa_out stays within 0.06 mV of its final level
-  from 4.5 us until done rises at 6.55 us, then dips by 1.0 mV and comes
-  back within 0.2 us, so the 1 mV band is left at done.
+  On the drawn amplifier with 2.63 um Cf plates the channel's baseline
+  settled 5.72 and 5.77 us after the supply ramp at tt_1v80_27C and
+  ff_1v89_70C, against the 4 us of the startup row, while the schematic
+  settles in 2.19 us (channel bench, signoff run signoff/pixel.toml and
+  signoff sim signoff/pixel.toml channel --schematic). csa_out stays
+  within 0.06 mV of its final level from 4.5 us until done rises at
+  6.55 us, then dips by 1.0 mV and comes back within 0.2 us, so the 1 mV
+  band is left at done. With the 2.75 um plates the CI run gives 2.75 us
+  at tt and still 5.73 us at ff.
 
 Cause
   A probe of the pulse fixture on the extracted amplifier at tt (done at

@@ -6,7 +6,8 @@ Failure
   was missed in every sample at every CI corner: csa_out stood 0.22 to
   0.80 mV below its settled baseline when the first decision sampled
   comp, against 0.12 mV (calibration bench, 10 fixed-seed samples, signoff
-  run signoff/pixel.toml).
+  run signoff/pixel.toml, Cf plates of 2.63 um). With the 2.75 um plates
+  it stands 0.04 to 1.21 mV below, in 29 of the 30 samples.
 
 Cause
   In sample 10 at tt_1v80_27C csa_out falls 19 mV within 50 ns of the

@@ -33,7 +33,7 @@ The channel is built from four analog blocks and one logic block.
 
 | Block | File | Contents |
 |---|---|---|
-| csa | circuits/csa.spice | NMOS-input telescopic cascode, 7.7 fF MIM Cf in two plates, feedback NMOS Mf (W 3.36) whose gate vgm follows vgf through a transmission gate until done and is then held, an isolator of two small p-channel diodes, Cgf and Cgc that lift vgm by about a quarter of each output step, split reset switch with dummies |
+| csa | circuits/csa.spice | NMOS-input telescopic cascode, 8.4 fF MIM Cf in two plates, feedback NMOS Mf (W 3.36) whose gate vgm follows vgf through a transmission gate until done and is then held, an isolator of two small p-channel diodes, Cgf and Cgc that lift vgm by about a quarter of each output step, split reset switch with dummies |
 | repbias | circuits/repbias.spice | M1 replica and load chain, cascode biases, cascoded input replica, PTAT core with the switched Cref (Cref and Csh built from the Cf plate's MIM unit), ten Mf-size replicas that set vgf with a start-up injector, discriminator and DAC biases |
 | disc | circuits/disc.spice | lvt PMOS input pair, clamped low-gain first stage, second stage, output inverter with a current-limited pull-up |
 | trimdac | circuits/trimdac.spice | 31 binary-weighted unit currents, half-LSB unit, code switches (typed out by circuits/trimdac_gen.py) |
@@ -51,74 +51,84 @@ extracted layouts (section 6), the replica bias, the trim DAC and the kit
 cells from their netlists. Calibration figures are the range over the ten
 fixed-seed mismatch samples. The schematic column at tt_1v80_27C is from
 `signoff sim signoff/pixel.toml pulse noise loop channel startup model
---schematic --corner tt_1v80_27C` on the same netlists. model_gain compares
-the model's conversion gain with the transistors' at the same corner. The
-search logic's benches simulate no analog corner and run once: the
-testbench in Icarus, and the flow at its own slow and fast corners, whose
-worse slack is given.
+--schematic --corner tt_1v80_27C --out build/schematic_tt` on the same
+netlists. model_gain compares the model's conversion gain with the
+transistors' at the same corner. The search logic's benches simulate no
+analog corner and run once: the testbench in Icarus, and the flow at its
+own slow and fast corners, whose worse slack is given.
 
 | Row | Bench | Limit | tt schematic | tt extracted | ss extracted | ff extracted | Unit |
 |---|---|---|---|---|---|---|---|
-| gain | pulse | 16 to 26 | 20.75 | 19.97 | 16.46 | 23.93 | mV/ke |
-| peaking | pulse | at most 200 | 51.5 | 58.3 | 52.0 | 62.0 | ns |
-| return | pulse | at most 1.5 | 1.449 | 1.442 | 1.267 | 1.411 | us |
-| linearity | pulse | at most 5 | 0.14 | 0.72 | 0.08 | 0.36 | % |
-| feedback_time_constant | pulse | 100 to 300 | 123 to 157 | 135 to 161 | 127 to 151 | 127 to 144 | ns |
-| noise | noise | at most 200 | 132.0 | 133.3 | 122.7 | 142.8 | e rms |
-| noise_typical | noise | at most 130 (stretch) | 132.0 | 133.3 | - | - | e rms |
-| stability | loop | at least 60 | 86.0 | 85.2 | 86.5 | 83.3 | deg |
+| gain | pulse | 16 to 26 | 18.95 | 19.94 | 16.93 | 23.43 | mV/ke |
+| peaking | pulse | at most 200 | 41.48 | 55.21 | 49.48 | 77.81 | ns |
+| return | pulse | at most 1.5 | 0.9208 | 1.116 | 1.082 | 1.18 | us |
+| linearity | pulse | at most 5 | 2.632 | 1.133 | 1.685 | 1.683 | % |
+| feedback_time_constant | pulse | 100 to 300 | 159 to 176.6 | 167.6 to 191.2 | 177.3 to 200.3 | 156.9 to 184.9 | ns |
+| noise | noise | at most 200 | 139.8 | 138.1 | 127.7 | 146.9 | e rms |
+| noise_typical | noise | at most 130 (stretch) | 139.8 | 138.1 | - | - | e rms |
+| stability | loop | at least 60 | 89.48 | 86.51 | 87.84 | 84.66 | deg |
 | count_typical | channel | exactly 1 | 1 | 1 | - | - | counts |
 | count | channel | exactly 1 | 1 | 1 | 1 | 1 | counts |
-| idle | channel | 0 | 0 | 0 | 0 | 0 | counts |
+| idle | channel | at most 0 | 0 | 0 | 0 | 0 | counts |
 | calibration_time | channel | at most 40 | 36 | 36 | 36 | 36 | cycles |
-| startup | channel | at most 4 | 2.18 | 3.24 | 2.66 | 3.30 | us |
-| reference_startup | startup | at most 4 | 3.84 | 3.89 | 3.74 | 3.19 | us |
-| power | channel | at most 40 | 24.1 | 24.1 | - | - | uW |
-| offset | calibration | -80 to 80 | - | -10.6 to 57.3 | -47.4 to 63.9 | -12.4 to 42.8 | e |
-| offset_untrimmed | calibration | reported | - | -309 to 356 | -450 to 317 | -161 to 414 | e |
-| trim_range | calibration | 1 to 30 | - | 11 to 21 | 10 to 20 | 13 to 22 | code |
-| model_gain | model | -5 to 5 | 3.15 | 3.09 | 4.31 | 2.87 | % |
-| logic_bench | sar_bench | 0 | - | 0 | - | - | failed cases |
-| logic_reset | sar_bench | 0 | - | 0 | - | - | unknown outputs |
-| logic_routing | sar_flow | 0 | - | 0 | - | - | violations |
+| startup | channel | at most 4 | 2.19 | 2.752 | 2.617 | 5.735 | us |
+| reference_startup | startup | at most 4 | 3.374 | 3.502 | 3.705 | 2.959 | us |
+| power | channel | at most 40 | 24.11 | 24.13 | - | - | uW |
+| offset | calibration | -80 to 80 | - | -39.08 to 46.81, 10 of 10 met | -12.77 to 35.93, 10 of 10 met | -15.9 to 44.62, 10 of 10 met | e |
+| offset_untrimmed | calibration | reported (stretch) | - | 91.91 to 747.1 | 84.36 to 852.6 | 149 to 708.6 | e |
+| trim_range | calibration | 1 to 30 | - | 17 to 27, 10 of 10 met | 17 to 27, 10 of 10 met | 18 to 27, 10 of 10 met | code |
+| model_gain | model | -5 to 5 | -0.041 | 0.963 | 0.636 | 1.237 | % |
+| logic_bench | sar_bench | at most 0 | - | 0 | - | - | cases |
+| logic_reset | sar_bench | at most 0 | - | 0 | - | - | outputs |
+| logic_routing | sar_flow | at most 0 | - | 0 | - | - | violations |
 | logic_setup | sar_flow | at least 0 | - | 29.78 | - | - | ns |
-| logic_hold | sar_flow | at least 0 | - | 0.278 | - | - | ns |
+| logic_hold | sar_flow | at least 0 | - | 0.2776 | - | - | ns |
 
-Every locked row that is built is met at every corner. The stretch rows
-gate nothing: the noise at typical is 133 e rms against 130, and the
-residual offset reaches 63.9 e against 40. The offsets lean positive by
-about 20 e at every corner, which is not yet explained. The power bench
-of signoff/operating.toml gives 13.5 uA at typical in the CI run, above
-the budget of near 11 uA, mostly in the bias (input replica, IBIAS stack,
-DAC bias and clock phases). doc/bias_and_discriminator.rst gives the split
-by branch.
+Every locked row is met at every corner except startup at ff_1v89_70C.
+There the baseline leaves its 1 mV band for about 0.2 us when done opens
+the feedback gate hold, because the drawn wiring of the gate's slow
+inverters couples onto vgf and vgm; the schematic settles in 2.19 us,
+and the row stands on the pending list. The stretch rows gate nothing:
+the noise at typical is 138 e rms against 130, and the residual offset
+reaches 46.8 e against 40. The untrimmed offset is 84 to 853 e, every
+sample positive, so the final codes sit at 17 to 27 of 0 to 31; the cause
+of that lean has not yet been traced. The power bench of
+signoff/operating.toml gives 13.5 uA at typical, above the budget of
+near 11 uA, mostly in the bias (doc/bias_and_discriminator.rst).
 
-The table below gives the rows of the project's own over mismatch, from
-the same CI run (10 fixed-seed samples at each corner, drawn cells
-extracted). Each cell gives the worst figure and how many samples meet
-the row.
+The table below gives the rows of the project's own, from the same CI
+run. The pulse rows over mismatch and first_decision cover 10 fixed-seed
+samples at each corner, and each cell gives the range and how many
+samples meet the row.
 
 | Row | Bench | Limit | tt_1v80_27C | ss_1v71_m20C | ff_1v89_70C | Unit |
 |---|---|---|---|---|---|---|
-| feedback_time_constant_mismatch | pulse_mismatch | 100 to 300 | 85.2, 7 of 10 | 94.5, 9 of 10 | 67.2, 2 of 10 | ns |
-| return_mismatch | pulse_mismatch | at most 1.5 | 1.76, 7 of 10 | 1.70, 9 of 10 | 1.78, 7 of 10 | us |
-| gain_mismatch | pulse_mismatch | 16 to 26 | 17.96, 10 of 10 | 15.55, 3 of 10 | 23.09, 10 of 10 | mV/ke |
-| linearity_mismatch | pulse_mismatch | at most 5 | 4.86, 10 of 10 | 3.11, 10 of 10 | 8.69, 5 of 10 | % |
-| first_decision | calibration | -0.12 to 0.12 | 0.114, 10 of 10 | 0.053, 10 of 10 | 0.104, 10 of 10 | mV |
+| feedback_time_constant_mismatch | pulse_mismatch | 100 to 300 | 136.4 to 245.5, 40 of 40 met | 138.6 to 269.3, 40 of 40 met | 132.5 to 228.9, 40 of 40 met | ns |
+| return_mismatch | pulse_mismatch | at most 1.5 | 0.9071 to 1.443, 10 of 10 met | 0.842 to 1.453, 10 of 10 met | 0.9974 to 1.457, 10 of 10 met | us |
+| gain_mismatch | pulse_mismatch | 16 to 26 | 19.61 to 20.31, 10 of 10 met | 16.66 to 17.26, 10 of 10 met | 22.95 to 23.86, 10 of 10 met | mV/ke |
+| linearity_mismatch | pulse_mismatch | at most 5 | 0.4798 to 1.764, 10 of 10 met | 1.286 to 2.323, 10 of 10 met | 1.556 to 2.71, 10 of 10 met | % |
+| first_decision | calibration | -0.12 to 0.12 | -1.206 to -0.1448, 0 of 10 met | -1.145 to -0.1519, 0 of 10 met | -0.7789 to -0.04396, 1 of 10 met | mV |
+| feedback_match | feedback_match | at most 0.15 (sigma of 120 samples) | 0.0908 | - | - | ln |
+| convergence | convergence | -1 to 1 | -0.06101 | - | - | % |
+| train_count | pulse_train | exactly 1 | 1 | 1 | 1 | counts |
+| train_baseline | pulse_train | -1 to 1 | -0.07568 | -0.02918 | -0.06682 | mV |
+| train_tau | pulse_train | -3 to 3 | 0.7481 | 0.7353 | 2.424 | % |
 
-The four pulse rows are missed and stand on the pending list with their
-figures; first_decision, the baseline at the search's first decision, is
-met in every sample.
-Mf's threshold mismatch still spreads tau_f by a sigma of 0.17 to 0.23 in
-ln tau_f, about three times what the return window allows, and the
-attempts are recorded in doc/failures/.
+With Mf's gate held after the search, the return after 10,000 electrons
+is about six shortest tau_f instead of ten to thirteen, and every pulse
+row over mismatch is met in every sample. first_decision is missed,
+because the redrawn amplifier's reset release steps csa_out about 19 mV
+down and tau_f is now about 25 % longer, and stands on the pending list.
+feedback_match is Mf against the mean of its ten replicas, the largest
+term of the spread of tau_f, over 120 samples at tt_1v80_27C.
 
-The transient benches run ngspice at its default tolerance, which
-understates the switched-capacitor reference current by 5.6 % at
-tt_1v80_27C. With the tolerance tightened the return at typical is
-1.348 us and tau_f 126 to 150 ns (design failure note on the transient
-tolerance of the clocked reference), and the item stands on
-the pending list as bench_tolerance.
+Every transient runs at gear with reltol 1e-4, which each configuration
+sets in its [spice] table, because the switched reference capacitor
+moves less charge a cycle than ngspice's default tolerance resolves. The
+convergence row compares a short pulse deck at that setting with gear at
+reltol 1e-5 and a 0.5 ns step. The pulse-train rows send twenty
+2,800-electron pulses 1 us apart and one of 10,000 electrons into one
+pixel, and hold every count, the baseline and tau_f after the train.
 
 Rows that are missed, at the CI corners and at the crossings, are listed in
 signoff/pending, which CI prints.
@@ -133,9 +143,9 @@ make channel      # whole channel at tt_1v80_27C: counts, calibration cycles, po
 make test         # unit tests, logic testbench, pending list, signoff run on each configuration
 ```
 
-`make pulse`, `make noise`, `make loop`, `make calibration`, `make disc`
-and `make startup` run one bench at one corner (`CORNER=ss_1v71_m20C`,
-for example). `make logic` runs the Icarus testbench of the search and fails on a
+`make pulse`, `make noise`, `make loop`, `make calibration`, `make disc`,
+`make startup`, `make convergence` and `make pulse_train` run one bench
+at one corner (`CORNER=ss_1v71_m20C`, for example). `make logic` runs the Icarus testbench of the search and fails on a
 failed case or an unknown output, and `make flow` takes sar_cal through
 the stock OpenROAD flow in build/flow. `make
 crossings` runs every bench at the five crossing corners outside CI, and
@@ -203,7 +213,7 @@ signoff/disc.toml`, which also simulate the extracted netlists.
 
 | Cell | Size | Area | KLayout DRC | Magic DRC | LVS |
 |---|---|---|---|---|---|
-| csa | 30.62 x 22.73 um | 695.8 um2 | 0 errors | 0 errors | match |
+| csa | 50.41 x 19.73 um | 994.4 um2 | 0 errors | 0 errors | match |
 | disc | 82.88 x 21.28 um | 1763.6 um2 | 0 errors | 0 errors | match |
 
 The discriminator's input pair is common-centroid: the four W 5 L 2 lvt
@@ -236,16 +246,17 @@ the extracted netlists.
 
 | Configuration | Row | Bench | Limit | tt_1v80_27C | ss_1v71_m20C | ff_1v89_70C | Unit |
 |---|---|---|---|---|---|---|---|
-| signoff/csa.toml | gain, 1,000 e with 100 fF and 100 pA | csa | 16 to 26 | 18.96 | 16.80 | 20.77 | mV/ke |
-| signoff/disc.toml | recovery to 0.25 LSB after a full-scale step | disc | at most 350 | 481 | 553 | 384 | ns |
+| signoff/csa.toml | gain, 1,000 e with 100 fF and 100 pA | csa | 16 to 26 | 19.31 | 17.08 | 21.19 | mV/ke |
+| signoff/disc.toml | recovery to 0.25 LSB after a full-scale step | disc | at most 350 | 467 | 540 | 370 | ns |
 
 On the schematic the discriminator recovers in 297, 334 and 258 ns
-(`signoff sim signoff/disc.toml disc --schematic` at the three corners).
-The extracted gain is lower than the schematic's, mostly because the
-wiring of the amplifier adds about 1.4 fF from mid to out, 1.1 fF from in to mid and
-0.4 fF from in to out to Cf. The recovery row is missed on the extracted
-discriminator and stands on the pending list. The pixel benches on the
-drawn cells are in section 2.
+(`signoff sim signoff/disc.toml disc --schematic` at the three corners,
+an earlier revision of the same discriminator). The recovery row is
+missed on the extracted discriminator and stands on the pending list.
+The amplifier's cell grew from 695.8 to 994.4 um2 with the held gate,
+mostly for the two slow inverters of done, which stand between the
+halves of the transmission gate so that no done line crosses vgm or
+vgf. The pixel benches on the drawn cells are in section 2.
 
 csa_out and the bias lines between blocks keep their estimated wire
 loads in circuits/pixel.spice, because they run outside both drawn
