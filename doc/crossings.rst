@@ -50,13 +50,39 @@ was held.
      - 178.4 to 218.3
 
 The start-up bench (``signoff sim benches/crossings.toml startup --corner
-ff_1v89_m20C,ss_1v71_70C``) settles in 3.91 us at ff 1.89 V -20 C, set by
-vgf, and in 4.06 us at ss 1.71 V 70 C, set by vcasp, against 4 us. It
-ran with Cf, Cref and Csh still built from the 2.63 um unit, before the
-unit grew to 2.75 um, and was not repeated. The second figure stands on
-the pending list. The calibration bench over ten
-samples at the two cold crossings has not been run to its end on this
-revision.
+ff_1v89_m20C,ss_1v71_70C``) settles in 3.82 us at ff 1.89 V -20 C, set by
+vgf, and in 4.06 us at ss 1.71 V 70 C, set by vcasp, against 4 us. The
+second figure stands on the pending list.
+
+The table below gives the calibration bench over ten fixed-seed samples
+at the two cold crossings, which had never been run (``signoff sim
+benches/crossings.toml calibration --corner ff_1v89_m20C,ss_1v71_m20C_low
+--samples 10``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Offset (e)
+     - Untrimmed (e)
+     - Final code
+     - First decision (mV)
+   * - ff, 1.89 V, -20 C, low R and C
+     - -26.6 to 70.8
+     - 401 to 946
+     - **23 to 31**
+     - **-1.69 to -0.24**
+   * - ss, 1.71 V, -20 C, low R and C
+     - -6.0 to 47.2
+     - 95 to 639
+     - 17 to 28
+     - **-1.25 to -0.07**
+
+The offset row holds in every sample, but at ff 1.89 V -20 C two samples
+end on the DAC's top code (31), so trim_range misses there. Their
+untrimmed offsets (941 and 946 e) lean the same way as at the CI corners,
+where every sample is positive; that lean has not been traced.
 
 The sections after it keep the runs of the previous revision, before the
 feedback gate was held, at ngspice's default tolerance. They were not

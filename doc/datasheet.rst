@@ -547,8 +547,9 @@ holds anything.
        redrawn amplifier).
    * - crossing_runs
      - At ss 1.71 V 70 C the bias lines settle 4.06 us after the supply
-       ramp, set by vcasp. The calibration over mismatch has not been run
-       to its end at the cold crossings (doc/crossings.rst).
+       ramp, set by vcasp. At ff 1.89 V -20 C two of ten samples end on the
+       top trim code, 31, because the untrimmed offset leans positive
+       (doc/crossings.rst).
    * - crossing_margins
      - The PMOS cascode keeps 0.048 V of saturation margin at the
        10,000-electron peak at ff 1.71 V 70 C, against 0.2 V.
