@@ -94,9 +94,8 @@ XPbd  vbd     vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29
 
 * DAC bias
 * The DAC unit gates load vbt with about 1.2 pF. Four vbd copies (0.8 uA)
-* into ten diode units charge it within 1 us of the supply ramp, before
-* the search starts; a 80 nA branch left the DAC at a tenth of its range
-* for the first 10 us.
+* into ten diode units charge it. An 80 nA branch left the DAC at a tenth
+* of its range for the first 10 us.
 XPbt0 vbt     vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPbt1 vbt     vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPbt2 vbt     vbd     vdd     vdd  sky130_fd_pr__pfet_01v8 W=1    L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58

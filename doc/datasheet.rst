@@ -142,6 +142,11 @@ through 2 kohm and 0.5 pF, which stand for the global line.
      - 28
      -
      - mV
+   * - rst_n low after vdd reaches its level
+     - 2
+     -
+     -
+     - us
 
 During the search VTH stands at the global baseline reference, and the
 threshold step of 28 mV (1,400 electrons at 20 mV per 1,000 electrons) is
@@ -158,6 +163,12 @@ amplifier in reset (rst high), sets the trim code to 16 with the half unit
 on, and keeps done low. The clock and ibias must run from the start,
 because the replica bias needs both to set the feedback transistor's gate.
 
+rst_n must stay low for at least 2 us after vdd has reached its level,
+while the bias lines settle. A search released at the end of the supply
+ramp ends on a wrong trim code. The channel bench releases rst_n 2 us
+after the ramp, and the calibration bench, on which the offset row is
+judged, 13.5 us after it.
+
 4.2 Calibration
 ---------------
 
@@ -169,6 +180,15 @@ the code changed, by sampling hit through a two-flop synchroniser. A
 final check repeats the test at the chosen code and steps down one code
 if hit now disagrees. The half unit is switched off and done is asserted
 with the same edge.
+
+The trim holds near the temperature and sensor leakage at which the
+search ran. A move to either end of the temperature range, or of the
+leakage between 100 pA and none, takes the threshold offset beyond 80
+electrons. The search must then be run again at the operating temperature
+and leakage, by taking rst_n low and releasing it with VTH back at the
+global baseline reference. The logic testbench covers a reset in the
+middle of a search, but no transistor bench runs a second search on a
+powered channel.
 
 4.3 Feedback gate hold
 ----------------------
@@ -190,9 +210,9 @@ After done, VTH is stepped 28 mV up. hit then rises once for every pulse
 that lifts csa_out above VTH, and the counter counts its rising edges.
 
 The figure below shows the sequence of the channel bench at the typical
-corner. In this run rst_n is released at 3.00 us, done rises at 6.55 us
-(36 clock cycles later), VTH steps up at 8.01 us, and a 2,800-electron
-hit at 10.0 us gives one count.
+corner. In this run vdd reaches its level at 1.00 us, rst_n is released at
+3.00 us, done rises at 6.55 us (36 clock cycles later), VTH steps up at
+8.01 us, and a 2,800-electron hit at 10.0 us gives one count.
 
 .. figure:: calibration_sequence.png
    :width: 100%

@@ -395,3 +395,9 @@ named.
        g_f, the noise equations) are open, carried by the calibration
        work.
      - model_gain row; the pulse tests of tests/test_measure.py
+   * - G10
+     - A search released as the supply ramp ends, or a trim held while
+       temperature or leakage moves, misses the offset row.
+     - moderate
+     - The datasheet asks for a 2 us wait and a repeated search.
+     - channel bench, 2 us wait
